@@ -1,0 +1,1 @@
+"""Guest-rail measurements and model"""

@@ -1,0 +1,240 @@
+"""Guest-rail waveform measurements"""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A measurement whose input is missing, unreadable or out of range."""
+
+
+# Raw files
+
+def read_raw(path):
+    """Return {trace name: array} from an ngspice raw file, failing on a missing or garbled file."""
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"raw file {path} does not exist")
+    if path.stat().st_size == 0:
+        raise MeasureError(f"raw file {path} is empty")
+    try:
+        raw = RawRead(path, verbose=False, dialect="ngspice")
+        names = raw.get_trace_names()
+        traces = {name.lower(): np.asarray(raw.get_trace(name).get_wave()) for name in names}
+    except MeasureError:
+        raise
+    except Exception as error:
+        raise MeasureError(f"raw file {path} cannot be read: {error}") from error
+    if not traces:
+        raise MeasureError(f"raw file {path} holds no traces")
+    lengths = {len(wave) for wave in traces.values()}
+    if len(lengths) != 1 or 0 in lengths:
+        raise MeasureError(f"raw file {path} has traces of unequal or zero length")
+    for name, wave in traces.items():
+        if not np.all(np.isfinite(wave)):
+            raise MeasureError(f"raw file {path}: trace {name} holds values that are not finite")
+    return traces
+
+
+def trace(traces, name):
+    """One trace by name, failing when it is absent."""
+    try:
+        return traces[name.lower()]
+    except KeyError:
+        raise MeasureError(f"trace {name} is missing; present: {', '.join(sorted(traces))}") from None
+
+
+# Loop gain
+
+def middlebrook(tv, ti):
+    """Loop gain from the voltage-injection and current-injection ratios (double injection)."""
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def loop_gain_from_probe(v_return, v_forward, i_probe):
+    """Loop gain T from a zero-volt probe between the return node and the forward node.
+
+    v_return and v_forward are the node voltages of the voltage-injection run. i_probe is the
+    current that flows from the forward node through the probe to the return node in the
+    current-injection run, with a unit current injected into the forward node.
+    """
+    v_return = np.asarray(v_return, dtype=complex)
+    v_forward = np.asarray(v_forward, dtype=complex)
+    i_probe = np.asarray(i_probe, dtype=complex)
+    tv = -v_return / v_forward
+    ti = i_probe / (1.0 - i_probe)
+    return middlebrook(tv, ti)
+
+
+def _crossing(x, y, level):
+    """Interpolated x where y goes through level between two neighbouring samples (log x)."""
+    logx = np.log10(x)
+    return 10 ** np.interp(level, sorted(y), logx if y[0] < y[1] else logx[::-1])
+
+
+def loop_margins(freq, gain, f_max=100e6):
+    """Phase margin at the worst unity-gain crossing up to f_max, with the first crossing and the gain margin.
+
+    gain is the loop gain T, positive and real at low frequency for negative feedback.
+    """
+    freq = np.real(np.asarray(freq)).astype(float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.size < 3 or freq.size != gain.size:
+        raise MeasureError("loop gain needs at least three points and one frequency a point")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    keep = freq <= f_max * (1 + 1e-9)
+    freq, gain = freq[keep], gain[keep]
+
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop gain starts at {phase[0]:.0f} deg, so the loop is not negative feedback")
+    if magnitude_db[0] <= 0:
+        raise MeasureError(f"loop gain at {freq[0]:.3g} Hz is {magnitude_db[0]:.1f} dB, so it has no unity crossing")
+
+    # Collect every unity-gain crossing
+    crossings = []
+    for index in np.nonzero(np.sign(magnitude_db[:-1]) != np.sign(magnitude_db[1:]))[0]:
+        span = slice(index, index + 2)
+        f_cross = _crossing(freq[span], magnitude_db[span], 0.0)
+        p_cross = np.interp(np.log10(f_cross), np.log10(freq[span]), phase[span])
+        crossings.append((f_cross, 180.0 + p_cross))
+    if not crossings:
+        raise MeasureError(f"loop gain stays above 0 dB up to {freq[-1]:.3g} Hz")
+
+    # Gain margin at each -180 deg crossing of the phase
+    margins = []
+    for level in (-180.0, -540.0):
+        below = phase + (-level)
+        for index in np.nonzero(np.sign(below[:-1]) != np.sign(below[1:]))[0]:
+            span = slice(index, index + 2)
+            f_cross = _crossing(freq[span], phase[span], level)
+            g_cross = np.interp(np.log10(f_cross), np.log10(freq[span]), magnitude_db[span])
+            margins.append(-g_cross)
+
+    worst_f, worst_pm = min(crossings, key=lambda item: item[1])
+    return {
+        "pm_deg": worst_pm,
+        "pm_freq_hz": worst_f,
+        "ugf_hz": crossings[0][0],
+        "gm_db": min(margins) if margins else None,
+        "crossings": len(crossings),
+        "dc_gain_db": magnitude_db[0],
+    }
+
+
+# Transients
+
+def window_average(time, value, start, stop):
+    """Time average of value between start and stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.3g} to {stop:.3g} s lies outside the run ({time[0]:.3g} to {time[-1]:.3g} s)")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def value_at(time, value, when):
+    """Value interpolated at one time."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"time {when:.3g} s lies outside the run")
+    return float(np.interp(when, time, value))
+
+
+def _excursion(time, value, edge, settle, before, sign):
+    """Largest excursion below (sign -1) or above (sign +1) the level just before an edge."""
+    reference = window_average(time, value, edge - before, edge)
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= edge) & (time <= edge + settle)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples within {settle:.3g} s after the edge at {edge:.3g} s")
+    delta = value[inside] - reference
+    return max(0.0, float(delta.max() if sign > 0 else -delta.min()))
+
+
+def undershoot(time, value, edges, settle, before=0.2e-6):
+    """Worst drop below the pre-edge level over every edge in edges, in the unit of value."""
+    if len(edges) == 0:
+        raise MeasureError("undershoot needs at least one edge")
+    return max(_excursion(time, value, edge, settle, before, -1) for edge in edges)
+
+
+def overshoot(time, value, edges, settle, before=0.2e-6):
+    """Worst rise above the pre-edge level over every edge in edges."""
+    if len(edges) == 0:
+        raise MeasureError("overshoot needs at least one edge")
+    return max(_excursion(time, value, edge, settle, before, +1) for edge in edges)
+
+
+def settling_time(time, value, start, final, band):
+    """Time from start until value stays within band (a fraction) of final up to the end of the run."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if final == 0:
+        raise MeasureError("settling needs a non-zero final value")
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"no samples after {start:.3g} s")
+    outside = np.abs(value[after] - final) > band * abs(final)
+    if outside[-1]:
+        raise MeasureError(f"the signal ends {value[-1]:.4g}, outside {band:.1%} of {final:.4g}")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    times, values = time[after], value[after]
+    edge = final + np.sign(values[last] - final) * band * abs(final)
+    t0, t1, v0, v1 = times[last], times[last + 1], values[last], values[last + 1]
+    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start)
+
+
+def ringing(time, value, edge, settle, before=0.2e-6):
+    """Second extremum after an edge as a share of the first, both from the final level."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= edge) & (time <= edge + settle)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"too few samples after the edge at {edge:.3g} s")
+    final = window_average(time, value, edge + 0.8 * settle, edge + settle)
+    deviation = value[inside] - final
+    first = np.argmax(np.abs(deviation))
+    rest = deviation[first:]
+    opposite = rest * np.sign(deviation[first]) < 0
+    if not opposite.any():
+        return 0.0
+    return float(np.abs(rest[opposite]).max() / abs(deviation[first]))
+
+
+# Small signal
+
+def ratio_db_at(freq, numerator, denominator, f0):
+    """20 log10 of |numerator / denominator|, interpolated at f0 on a log axis."""
+    freq = np.real(np.asarray(freq)).astype(float)
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(f"{f0:.3g} Hz lies outside the sweep")
+    level = 20 * np.log10(np.abs(np.asarray(numerator) / np.asarray(denominator)))
+    return float(np.interp(np.log10(f0), np.log10(freq), level))
+
+
+def psrr_db(freq, v_out, v_in, f0):
+    """Supply rejection at f0: the attenuation from the supply to the output, in dB."""
+    return -ratio_db_at(freq, v_out, v_in, f0)
+
+
+def crossing_level(x, y, level):
+    """First x where y reaches level, with linear interpolation, for a y that rises."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    above = np.nonzero(y >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise MeasureError(f"the curve does not rise through {level:.4g}")
+    index = above[0]
+    return float(np.interp(level, y[index - 1:index + 1], x[index - 1:index + 1]))
