@@ -1,0 +1,19 @@
+Guest-rail supply current with enable low
+.include ../spice/guest_rail.spice
+
+* Supply, reference and enable low
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.5
+Vref vref_src 0 0.9
+Rref vref_src vref 10k
+Ven en_src 0 0
+Ren en_src en 1k
+
+xdut vin 0 vout en vref vfb vfb aux aux fol fol guest_rail_core
+
+.control
+save v(vin) v(xdut.gate) i(vsup)
+op
+write off.raw v(vin) v(xdut.gate) i(vsup)
+.endc
+.end

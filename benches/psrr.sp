@@ -1,0 +1,28 @@
+Guest-rail supply rejection at 5 mA
+.include ../spice/guest_rail.spice
+
+* Supply with a small signal, reference and enable
+Vsup vsup 0 dc {vdd} ac 1
+Rsup vsup vin 0.5
+Vref vref_src 0 0.9
+Rref vref_src vref 10k
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+
+xdut vin 0 vout en vref vfb vfb aux aux fol fol guest_rail_core
+Iload vout 0 5m
+
+* Seed the beta multiplier away from its zero-current state
+.nodeset v(xdut.vbn)=0.45 v(xdut.vbp)={vdd-0.55}
+
+.control
+save v(vout) v(vin) v(xdut.vbn)
+op
+if v(xdut.vbn) < 0.2
+  echo "error: psrr: the bias sits in its zero-current state"
+  quit 1
+end
+ac dec 20 100 10meg
+write psrr.raw v(vout) v(vin)
+.endc
+.end

@@ -1,0 +1,23 @@
+Guest-rail load step from zero to 5 mA and back
+.include ../spice/guest_rail.spice
+
+* Supply, reference and enable
+Vsup vsup 0 {vdd}
+Rsup vsup vin 0.5
+Vref vref_src 0 0.9
+Rref vref_src vref 10k
+Ven en_src 0 pwl(0 0 5u 0 5.01u {vdd})
+Ren en_src en 1k
+
+xdut vin 0 vout en vref guest_rail
+
+* Load with 1 us edges, then a 20 uA probe 1 us after the release
+Iload vout 0 pwl(0 0 60u 0 61u 5m 80u 5m 81u 0)
+Iprobe vout 0 pwl(0 0 82u 0 82.01u 20u)
+
+.control
+save v(vout) i(vsup)
+tran 10n 120u
+write step.raw v(vout) i(vsup)
+.endc
+.end

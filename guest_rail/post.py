@@ -1,0 +1,213 @@
+"""Guest-rail bench figures"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+VOUT_NOMINAL = 1.2
+START_BAND = 0.03
+
+# Bench timing, as in the decks
+EN_RISE = 5e-6
+STEP_RISE = 60e-6
+STEP_FALL = 80e-6
+STEP_PROBE = 82e-6
+EDGE = 1e-6
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    return Path(folder)
+
+
+def load(name):
+    return measure.read_raw(run_folder() / name)
+
+
+def axis(traces, *names):
+    for name in names:
+        if name in traces:
+            return np.real(traces[name])
+    raise MeasureError(f"none of the axes {', '.join(names)} is in the raw file")
+
+
+def report(name, value, unit_scale=1.0):
+    print(f"{name} = {value * unit_scale:.6g}")
+
+
+def require_started(vout, when):
+    """Fail the run when VOUT has not come within the start band of its nominal value."""
+    error = abs(vout - VOUT_NOMINAL) / VOUT_NOMINAL
+    if error > START_BAND:
+        raise MeasureError(f"VOUT is {vout:.4f} V at {when}, not within 3 % of {VOUT_NOMINAL} V, so the regulator did not start")
+
+
+# Quiescent current from enable
+
+def iq():
+    traces = load("iq.raw")
+    time = axis(traces, "time")
+    vout = np.real(measure.trace(traces, "v(vout)"))
+    supply = -np.real(measure.trace(traces, "i(vsup)"))
+    stop = time[-1]
+    start = stop - 20e-6
+
+    vout_start = measure.value_at(time, vout, start)
+    vout_end = measure.value_at(time, vout, stop)
+    report("vout_window_start_v", vout_start)
+    report("vout_window_drift_mv", vout_end - vout_start, 1e3)
+    require_started(vout_start, "the start of the averaging window")
+    require_started(vout_end, "the end of the run")
+    report("iq_ua", measure.window_average(time, supply, start, stop), 1e6)
+
+
+# Wake-up from enable at 1 mA
+
+def wake():
+    traces = load("wake.raw")
+    time = axis(traces, "time")
+    vout = np.real(measure.trace(traces, "v(vout)"))
+    supply = -np.real(measure.trace(traces, "i(vsup)"))
+    final = measure.window_average(time, vout, time[-1] - 5e-6, time[-1])
+    report("vout_final_v", final)
+    require_started(final, "the end of the run")
+    report("wake_us", measure.settling_time(time, vout, EN_RISE, final, 0.02), 1e6)
+    report("inrush_ma", supply[time >= EN_RISE].max(), 1e3)
+
+
+# Slow supply ramp with enable tied to the supply
+
+def ramp():
+    traces = load("ramp.raw")
+    time = axis(traces, "time")
+    vout = np.real(measure.trace(traces, "v(vout)"))
+    final = measure.window_average(time, vout, time[-1] - 10e-6, time[-1])
+    report("vout_final_v", final)
+    report("error_pct", abs(final - VOUT_NOMINAL) / VOUT_NOMINAL, 100)
+
+
+# Load step and release
+
+def step():
+    traces = load("step.raw")
+    time = axis(traces, "time")
+    vout = np.real(measure.trace(traces, "v(vout)"))
+    before = measure.window_average(time, vout, STEP_RISE - 5e-6, STEP_RISE)
+    report("vout_before_v", before)
+    require_started(before, "the load step")
+    report("undershoot_mv", measure.undershoot(time, vout, [STEP_RISE], 10e-6), 1e3)
+    report("overshoot_mv", measure.overshoot(time, vout, [STEP_FALL], STEP_PROBE - STEP_FALL), 1e3)
+    report("ringing_pct", measure.ringing(time, vout, STEP_PROBE, time[-1] - STEP_PROBE), 100)
+
+
+# Loop gain by double injection
+
+def loop():
+    voltage = load("loop_v.raw")
+    current = load("loop_i.raw")
+    freq = axis(voltage, "frequency")
+    if not np.allclose(freq, axis(current, "frequency")):
+        raise MeasureError("the two injection runs have different frequency points")
+    gain = measure.loop_gain_from_probe(
+        measure.trace(voltage, "v(vfb_tap)"),
+        measure.trace(voltage, "v(vfb)"),
+        measure.trace(current, "i(vprobe)"),
+    )
+    margins = measure.loop_margins(freq, gain)
+    report("pm_deg", margins["pm_deg"])
+    report("ugf_hz", margins["ugf_hz"])
+    report("dc_gain_db", margins["dc_gain_db"])
+    report("crossings", margins["crossings"])
+    if margins["gm_db"] is None:
+        print(f"note: the loop phase stays above -180 deg up to {freq[-1]:.3g} Hz, so gm_db is the attenuation there")
+        report("gm_db", -20 * np.log10(abs(gain[-1])))
+    else:
+        report("gm_db", margins["gm_db"])
+
+
+# Supply rejection at 5 mA
+
+def psrr():
+    traces = load("psrr.raw")
+    freq = axis(traces, "frequency")
+    report("psrr_db", measure.psrr_db(freq, measure.trace(traces, "v(vout)"), measure.trace(traces, "v(vin)"), 100e3))
+    report("psrr_1k_db", measure.psrr_db(freq, measure.trace(traces, "v(vout)"), measure.trace(traces, "v(vin)"), 1e3))
+
+
+# DC output at zero load and 5 mA
+
+def vout():
+    traces = load("vout.raw")
+    vout = np.real(measure.trace(traces, "v(vout)"))
+    vin = np.real(measure.trace(traces, "v(vin)"))
+    gate = np.real(measure.trace(traces, "v(xdut.gate)"))
+    vbn = np.real(measure.trace(traces, "v(xdut.vbn)"))
+
+    # A beta multiplier left in its zero-current state reads as a dead vbn
+    if vbn.min() < 0.2:
+        raise MeasureError(f"vbn is {vbn.min():.3f} V, so the bias carries no current")
+    report("vout_0_v", vout[0])
+    report("vout_5m_v", vout[-1])
+    report("vin_minus_gate_mv", vin[0] - gate[0], 1e3)
+    report("error_pct", np.abs(vout - VOUT_NOMINAL).max() / VOUT_NOMINAL, 100)
+
+
+# Leakage with enable low
+
+def off():
+    traces = load("off.raw")
+    supply = -np.real(measure.trace(traces, "i(vsup)"))
+    vin = np.real(measure.trace(traces, "v(vin)"))
+    gate = np.real(measure.trace(traces, "v(xdut.gate)"))
+    report("vin_minus_gate_mv", vin[0] - gate[0], 1e3)
+    report("ileak_ua", supply[0], 1e6)
+
+
+# Sensing-and-control pair against load
+
+def sac():
+    traces = load("sac.raw")
+    load_current = axis(traces, "i-sweep", "i(iload)")
+    aux = np.real(measure.trace(traces, "i(vaux)"))
+    fol = np.real(measure.trace(traces, "i(vfol)"))
+    for label, point in (("0", 0.0), ("100u", 100e-6), ("500u", 500e-6)):
+        report(f"aux_ua_{label}", np.interp(point, load_current, aux), 1e6)
+        report(f"fol_ua_{label}", np.interp(point, load_current, fol), 1e6)
+    half = 0.5 * (aux.min() + aux.max())
+    report("threshold_ua", measure.crossing_level(load_current, aux, half), 1e6)
+
+
+BENCHES = {
+    "iq": iq,
+    "wake": wake,
+    "ramp": ramp,
+    "step": step,
+    "loop": loop,
+    "psrr": psrr,
+    "vout": vout,
+    "off": off,
+    "sac": sac,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python -m guest_rail.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except MeasureError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
