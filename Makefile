@@ -1,0 +1,56 @@
+# Guest-rail build and checks
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS := $(shell cut -d: -f1 xschem/cells.txt)
+
+.PHONY: all venv generate netlist pytest signoff sim test table clean
+
+all: netlist
+
+# Python environment
+$(VENV)/.ready: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --requirement requirements.txt
+	touch $@
+
+venv: $(VENV)/.ready
+
+# Regenerate the typed-out cells and fail when the committed copies differ
+generate: venv
+	$(PYTHON) scripts/gen_pass_array.py
+	$(PYTHON) scripts/gen_cout_bank.py
+	git diff --exit-code -- xschem/pass_array.sch xschem/cout_bank.sch
+
+# Leaf netlists
+netlist:
+	scripts/netlist.sh
+
+pytest: venv
+	$(PYTHON) -m pytest -v tests
+
+# Whole sign-off run of every configuration, then the open items
+signoff: venv netlist
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Step and loop at the typical corner, with their plots
+sim: venv netlist
+	signoff sim signoff/guest_rail.toml step --corner tt
+	signoff sim signoff/guest_rail.toml loop --corner tt --at iload=0,0.005
+	$(PYTHON) scripts/plot.py
+
+# Results table of the README from the last sign-off run
+table: venv
+	$(PYTHON) scripts/results_table.py build/signoff/guest_rail/spec/table.md
+
+test: generate netlist pytest signoff
+
+clean:
+	rm -rf build
