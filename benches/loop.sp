@@ -17,7 +17,7 @@ Iinject 0 vfb dc 0 ac 0
 Iload vout 0 {iload}
 
 * Seed the beta multiplier away from its zero-current state
-.nodeset v(xdut.vbn)=0.45 v(xdut.vbp)={vdd-0.55}
+.nodeset v(xdut.vbn)=0.56 v(xdut.vbp)={vdd-1.06}
 
 .control
 save v(vfb) v(vfb_tap) i(vprobe) v(xdut.vbn)

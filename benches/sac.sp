@@ -16,7 +16,7 @@ Vfol fol_sac fol_follower 0
 Iload vout 0 0
 
 * Seed the beta multiplier away from its zero-current state
-.nodeset v(xdut.vbn)=0.45 v(xdut.vbp)={vdd-0.55}
+.nodeset v(xdut.vbn)=0.56 v(xdut.vbp)={vdd-1.06}
 
 .control
 save v(vout) i(vaux) i(vfol) v(xdut.vbn)

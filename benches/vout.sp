@@ -13,7 +13,7 @@ xdut vin 0 vout en vref vfb vfb aux aux fol fol guest_rail_core
 Iload vout 0 0
 
 * Seed the beta multiplier away from its zero-current state
-.nodeset v(xdut.vbn)=0.45 v(xdut.vbp)={vdd-0.55}
+.nodeset v(xdut.vbn)=0.56 v(xdut.vbp)={vdd-1.06}
 
 .control
 save v(vout) v(vin) v(xdut.gate) v(xdut.vbn)
