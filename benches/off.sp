@@ -14,6 +14,6 @@ xdut vin 0 vout en vref vfb vfb aux aux fol fol guest_rail_core
 .control
 save v(vin) v(xdut.gate) i(vsup)
 op
-write off.raw v(vin) v(xdut.gate) i(vsup)
+write off.raw
 .endc
 .end

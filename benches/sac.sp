@@ -21,6 +21,6 @@ Iload vout 0 0
 .control
 save v(vout) i(vaux) i(vfol) v(xdut.vbn)
 dc iload 0 1m 10u
-write sac.raw v(vout) i(vaux) i(vfol) v(xdut.vbn)
+write sac.raw
 .endc
 .end

@@ -174,7 +174,7 @@ def off():
 
 def sac():
     traces = load("sac.raw")
-    load_current = axis(traces, "i-sweep", "i(iload)")
+    load_current = axis(traces, "i(i-sweep)", "i-sweep", "i(iload)")
     aux = np.real(measure.trace(traces, "i(vaux)"))
     fol = np.real(measure.trace(traces, "i(vfol)"))
     for label, point in (("0", 0.0), ("100u", 100e-6), ("500u", 500e-6)):
