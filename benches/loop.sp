@@ -26,11 +26,11 @@ if v(xdut.vbn) < 0.2
   echo "error: loop: the bias sits in its zero-current state"
   quit 1
 end
-ac dec 40 10 100meg
+ac dec 20 1m 100meg
 write loop_v.raw v(vfb) v(vfb_tap)
 alter vprobe ac = 0
 alter iinject ac = 1
-ac dec 40 10 100meg
+ac dec 20 1m 100meg
 write loop_i.raw i(vprobe)
 .endc
 .end

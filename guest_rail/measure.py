@@ -80,7 +80,13 @@ def _crossing(x, y, level):
 def loop_margins(freq, gain, f_max=100e6):
     """Phase margin at the worst unity-gain crossing up to f_max, with the first crossing and the gain margin.
 
-    gain is the loop gain T, positive and real at low frequency for negative feedback.
+    gain is the loop gain T. For negative feedback T is positive and real at the lowest frequency.
+    One other shape is accepted: T negative and larger than 1 at the lowest frequency, with its phase
+    rising from -180 deg towards -90 deg. That is an open-loop pole in the right half plane, made by
+    an inner loop that is positive feedback while the outer loop is broken; the Nyquist curve then
+    circles -1 once counter-clockwise, and the closed loop is stable when the margins at the
+    crossings are positive. The phase is then counted from -180 deg at the lowest frequency.
+    A negative T whose phase falls is positive feedback and fails.
     """
     freq = np.real(np.asarray(freq)).astype(float)
     gain = np.asarray(gain, dtype=complex)
@@ -93,10 +99,16 @@ def loop_margins(freq, gain, f_max=100e6):
 
     magnitude_db = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"loop gain starts at {phase[0]:.0f} deg, so the loop is not negative feedback")
     if magnitude_db[0] <= 0:
         raise MeasureError(f"loop gain at {freq[0]:.3g} Hz is {magnitude_db[0]:.1f} dB, so it has no unity crossing")
+    inner_positive = False
+    if abs(phase[0]) > 90:
+        # Count the phase from -180 deg and see which way it leaves
+        phase = phase - 360.0 * np.round((phase[0] + 180.0) / 360.0)
+        moved = np.nonzero(np.abs(phase - phase[0]) > 10.0)[0]
+        if moved.size == 0 or phase[moved[0]] < phase[0] or magnitude_db[moved[0]] <= 0:
+            raise MeasureError(f"loop gain starts at {phase[0]:.0f} deg, so the loop is not negative feedback")
+        inner_positive = True
 
     # Collect every unity-gain crossing
     crossings = []
@@ -107,12 +119,19 @@ def loop_margins(freq, gain, f_max=100e6):
         crossings.append((f_cross, 180.0 + p_cross))
     if not crossings:
         raise MeasureError(f"loop gain stays above 0 dB up to {freq[-1]:.3g} Hz")
+    for f_cross, margin in crossings:
+        if margin > 180.0:
+            raise MeasureError(f"loop gain leads by {margin - 180.0:.0f} deg at its {f_cross:.3g} Hz crossing, so the loop is not negative feedback")
 
-    # Gain margin at each -180 deg crossing of the phase
+    # Gain margin at each -180 deg crossing of the phase; with an inner positive loop,
+    # only those after the phase has left its starting -180 deg
+    start = np.nonzero(phase > -170.0)[0][0] if inner_positive else 0
     margins = []
     for level in (-180.0, -540.0):
         below = phase + (-level)
         for index in np.nonzero(np.sign(below[:-1]) != np.sign(below[1:]))[0]:
+            if index < start:
+                continue
             span = slice(index, index + 2)
             f_cross = _crossing(freq[span], phase[span], level)
             g_cross = np.interp(np.log10(f_cross), np.log10(freq[span]), magnitude_db[span])
@@ -126,6 +145,7 @@ def loop_margins(freq, gain, f_max=100e6):
         "gm_db": min(margins) if margins else None,
         "crossings": len(crossings),
         "dc_gain_db": magnitude_db[0],
+        "dc_phase_deg": phase[0],
     }
 
 

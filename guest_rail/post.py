@@ -125,6 +125,7 @@ def loop():
     report("ugf_hz", margins["ugf_hz"])
     report("dc_gain_db", margins["dc_gain_db"])
     report("crossings", margins["crossings"])
+    report("dc_phase_deg", margins["dc_phase_deg"])
     if margins["gm_db"] is None:
         print(f"note: the loop phase stays above -180 deg up to {freq[-1]:.3g} Hz, so gm_db is the attenuation there")
         report("gm_db", -20 * np.log10(abs(gain[-1])))

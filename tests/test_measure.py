@@ -70,6 +70,31 @@ def test_two_pole_doubled_gain(tmp_path):
     assert double["pm_deg"] < single["pm_deg"] - 10
 
 
+# Inner positive loop: one open-loop pole in the right half plane
+
+def test_inner_positive_loop_margin(tmp_path):
+    folder = simulate("inner_positive_loop.sp", tmp_path)
+    freq, gain, _ = probe_loop_gain(folder, "inner")
+    margins = measure.loop_margins(freq, gain)
+
+    dense = np.logspace(-2, 8, 400001)
+    s = 2j * np.pi * dense
+    expected = 1000 / ((s / (2 * np.pi * 10) - 1) * (1 + s / (2 * np.pi * 1e6))) / 2
+    index = np.nonzero(np.diff(np.sign(np.abs(expected) - 1)))[0][0]
+    expected_pm = 180 + np.degrees(np.angle(expected[index]))
+    print(f"pm {margins['pm_deg']:.2f} deg, expected {expected_pm:.2f} deg, dc phase {margins['dc_phase_deg']:.1f} deg")
+    assert margins["dc_phase_deg"] == pytest.approx(-180, abs=1)
+    assert margins["pm_deg"] == pytest.approx(expected_pm, abs=0.5)
+    assert margins["ugf_hz"] == pytest.approx(5e3, rel=0.02)
+
+
+def test_inner_positive_loop_sign(tmp_path):
+    folder = simulate("inner_positive_loop.sp", tmp_path)
+    freq, gain, _ = probe_loop_gain(folder, "inner")
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.loop_margins(freq, -gain)
+
+
 # Several unity-gain crossings
 
 def test_worst_of_several_crossings(tmp_path):
