@@ -81,8 +81,8 @@ N 380 60 340 60 {lab=VREF}
 C {lab_pin.sym} 340 60 0 0 {name=l18 sig_type=std_logic lab=VREF}
 T {matched to M1} 360 150 0 0 0.2 0.2 {}
 T {pair loads} 0 240 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 360 0 0 {name=M3
-W=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 360 0 0 {name=M3
+W=4
 L=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -91,7 +91,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 20 330 20 300 {lab=VIN}
@@ -102,9 +102,9 @@ N 20 360 60 360 {lab=VIN}
 C {lab_pin.sym} 60 360 0 1 {name=l21 sig_type=std_logic lab=VIN}
 N -20 360 -60 360 {lab=d1}
 C {lab_pin.sym} -60 360 0 0 {name=l22 sig_type=std_logic lab=d1}
-T {W=1 L=2: 0.05 uA diode} -40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 360 0 0 {name=M4
-W=1
+T {lvt W=4 L=2: diode for 0.05 to 1.1 uA; low VT and wide, so that at ss_cold with the full tail VSG leaves the input pair in saturation at VIN = 1.6 V} -40 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 360 0 0 {name=M4
+W=4
 L=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -113,7 +113,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 420 330 420 300 {lab=VIN}
@@ -126,8 +126,8 @@ N 380 360 340 360 {lab=d2}
 C {lab_pin.sym} 340 360 0 0 {name=l26 sig_type=std_logic lab=d2}
 T {matched to M3} 360 450 0 0 0.2 0.2 {}
 T {push-pull output, B = 2} 0 540 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M5A
-W=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 660 0 0 {name=M5A
+W=4
 L=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -136,7 +136,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 20 630 20 600 {lab=VIN}
@@ -148,8 +148,8 @@ C {lab_pin.sym} 60 660 0 1 {name=l29 sig_type=std_logic lab=VIN}
 N -20 660 -60 660 {lab=d1}
 C {lab_pin.sym} -60 660 0 0 {name=l30 sig_type=std_logic lab=d1}
 T {two units of M3: source into GATE} -40 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 660 0 0 {name=M5B
-W=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 660 0 0 {name=M5B
+W=4
 L=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -158,7 +158,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 420 630 420 600 {lab=VIN}
@@ -169,8 +169,8 @@ N 420 660 460 660 {lab=VIN}
 C {lab_pin.sym} 460 660 0 1 {name=l33 sig_type=std_logic lab=VIN}
 N 380 660 340 660 {lab=d1}
 C {lab_pin.sym} 340 660 0 0 {name=l34 sig_type=std_logic lab=d1}
-C {sky130_fd_pr/pfet_01v8.sym} 800 660 0 0 {name=M6A
-W=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 660 0 0 {name=M6A
+W=4
 L=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -179,7 +179,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 820 630 820 600 {lab=VIN}
@@ -191,8 +191,8 @@ C {lab_pin.sym} 860 660 0 1 {name=l37 sig_type=std_logic lab=VIN}
 N 780 660 740 660 {lab=d2}
 C {lab_pin.sym} 740 660 0 0 {name=l38 sig_type=std_logic lab=d2}
 T {two units of M4} 760 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 660 0 0 {name=M6B
-W=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 660 0 0 {name=M6B
+W=4
 L=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -201,7 +201,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 1220 630 1220 600 {lab=VIN}
@@ -323,7 +323,7 @@ N 380 960 340 960 {lab=aux}
 C {lab_pin.sym} 340 960 0 0 {name=l62 sig_type=std_logic lab=aux}
 T {aux diode} 360 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 960 0 0 {name=M11A
-W=2
+W=4
 L=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -343,9 +343,9 @@ N 820 960 860 960 {lab=VSS}
 C {lab_pin.sym} 860 960 0 1 {name=l65 sig_type=std_logic lab=VSS}
 N 780 960 740 960 {lab=aux}
 C {lab_pin.sym} 740 960 0 0 {name=l66 sig_type=std_logic lab=aux}
-T {two units of M10: 2 uA tail from 1 uA aux} 760 1050 0 0 0.2 0.2 {}
+T {W=4 each, four units of M10: 4 uA tail from 1 uA aux, for the UGF and supply rejection at 5 mA} 760 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=M11B
-W=2
+W=4
 L=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
