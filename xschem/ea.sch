@@ -531,3 +531,164 @@ C {lab_pin.sym} 1660 1860 0 1 {name=l101 sig_type=std_logic lab=VSS}
 N 1580 1860 1540 1860 {lab=enb}
 C {lab_pin.sym} 1540 1860 0 0 {name=l102 sig_type=std_logic lab=enb}
 T {clamps sf while VOUT falls at turn-off} 1560 1950 0 0 0.2 0.2 {}
+T {droop boost} 0 2040 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2160 0 0 {name=MB1
+W=0.8
+L=2
+nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 20 2130 20 2100 {lab=pg}
+C {lab_pin.sym} 20 2100 1 0 {name=l103 sig_type=std_logic lab=pg}
+N 20 2190 20 2220 {lab=VSS}
+C {lab_pin.sym} 20 2220 3 0 {name=l104 sig_type=std_logic lab=VSS}
+N 20 2160 60 2160 {lab=VSS}
+C {lab_pin.sym} 60 2160 0 1 {name=l105 sig_type=std_logic lab=VSS}
+N -20 2160 -60 2160 {lab=vbn}
+C {lab_pin.sym} -60 2160 0 0 {name=l106 sig_type=std_logic lab=vbn}
+T {two units of M9: 0.2 uA into the detector diode, enough to drain pg within about 40 us after wake-up has pushed it above VIN (ss_cold)} -40 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2160 0 0 {name=MB2
+W=4
+L=2
+nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 420 2130 420 2100 {lab=VIN}
+C {lab_pin.sym} 420 2100 1 0 {name=l107 sig_type=std_logic lab=VIN}
+N 420 2190 420 2220 {lab=pg}
+C {lab_pin.sym} 420 2220 3 0 {name=l108 sig_type=std_logic lab=pg}
+N 420 2160 460 2160 {lab=VIN}
+C {lab_pin.sym} 460 2160 0 1 {name=l109 sig_type=std_logic lab=VIN}
+N 380 2160 340 2160 {lab=pg}
+C {lab_pin.sym} 340 2160 0 0 {name=l110 sig_type=std_logic lab=pg}
+T {detector diode, two units: 0.1 uA each keeps them in weak inversion, so MB3 grows e-fold per 35 mV of droop; L=2 for low DIBL against MB3} 360 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2160 0 0 {name=MB3
+W=4
+L=2
+nf=1 mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 820 2130 820 2100 {lab=VIN}
+C {lab_pin.sym} 820 2100 1 0 {name=l111 sig_type=std_logic lab=VIN}
+N 820 2190 820 2220 {lab=bx}
+C {lab_pin.sym} 820 2220 3 0 {name=l112 sig_type=std_logic lab=bx}
+N 820 2160 860 2160 {lab=VIN}
+C {lab_pin.sym} 860 2160 0 1 {name=l113 sig_type=std_logic lab=VIN}
+N 780 2160 740 2160 {lab=pg}
+C {lab_pin.sym} 740 2160 0 0 {name=l114 sig_type=std_logic lab=pg}
+T {five units of MB2 at its VSG: 0.5 uA at rest} 760 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2160 0 0 {name=MB4
+W=6
+L=2
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1220 2130 1220 2100 {lab=bx}
+C {lab_pin.sym} 1220 2100 1 0 {name=l115 sig_type=std_logic lab=bx}
+N 1220 2190 1220 2220 {lab=VSS}
+C {lab_pin.sym} 1220 2220 3 0 {name=l116 sig_type=std_logic lab=VSS}
+N 1220 2160 1260 2160 {lab=VSS}
+C {lab_pin.sym} 1260 2160 0 1 {name=l117 sig_type=std_logic lab=VSS}
+N 1180 2160 1140 2160 {lab=vbn}
+C {lab_pin.sym} 1140 2160 0 0 {name=l118 sig_type=std_logic lab=vbn}
+T {dead zone: 7.5 units of M9 sink 0.75 uA, 1.5 times what MB3 gives at rest, so MB5 and MB6 stay off and the loop does not see the boost} 1160 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2160 0 0 {name=MB5
+W=2
+L=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1620 2130 1620 2100 {lab=bx}
+C {lab_pin.sym} 1620 2100 1 0 {name=l119 sig_type=std_logic lab=bx}
+N 1620 2190 1620 2220 {lab=VSS}
+C {lab_pin.sym} 1620 2220 3 0 {name=l120 sig_type=std_logic lab=VSS}
+N 1620 2160 1660 2160 {lab=VSS}
+C {lab_pin.sym} 1660 2160 0 1 {name=l121 sig_type=std_logic lab=VSS}
+N 1580 2160 1540 2160 {lab=bx}
+C {lab_pin.sym} 1540 2160 0 0 {name=l122 sig_type=std_logic lab=bx}
+T {mirror diode for MB3's current above the dead zone} 1560 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2160 0 0 {name=MB6
+W=2
+L=1
+nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2020 2130 2020 2100 {lab=GATE}
+C {lab_pin.sym} 2020 2100 1 0 {name=l123 sig_type=std_logic lab=GATE}
+N 2020 2190 2020 2220 {lab=VSS}
+C {lab_pin.sym} 2020 2220 3 0 {name=l124 sig_type=std_logic lab=VSS}
+N 2020 2160 2060 2160 {lab=VSS}
+C {lab_pin.sym} 2060 2160 0 1 {name=l125 sig_type=std_logic lab=VSS}
+N 1980 2160 1940 2160 {lab=bx}
+C {lab_pin.sym} 1940 2160 0 0 {name=l126 sig_type=std_logic lab=bx}
+T {eight units of MB5: pulls GATE down with tens of uA while VOUT droops} 1960 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2160 0 0 {name=MB7
+W=0.5
+L=0.5
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2420 2130 2420 2100 {lab=bx}
+C {lab_pin.sym} 2420 2100 1 0 {name=l127 sig_type=std_logic lab=bx}
+N 2420 2190 2420 2220 {lab=VSS}
+C {lab_pin.sym} 2420 2220 3 0 {name=l128 sig_type=std_logic lab=VSS}
+N 2420 2160 2460 2160 {lab=VSS}
+C {lab_pin.sym} 2460 2160 0 1 {name=l129 sig_type=std_logic lab=VSS}
+N 2380 2160 2340 2160 {lab=enb}
+C {lab_pin.sym} 2340 2160 0 0 {name=l130 sig_type=std_logic lab=enb}
+T {holds MB6 off when disabled} 2360 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2460 0 0 {name=C3 model=cap_mim_m3_1 W=31 L=31 MF=2 spiceprefix=X}
+N 0 2430 0 2400 {lab=pg}
+C {lab_pin.sym} 0 2400 1 0 {name=l131 sig_type=std_logic lab=pg}
+N 0 2490 0 2520 {lab=VOUT}
+C {lab_pin.sym} 0 2520 3 0 {name=l132 sig_type=std_logic lab=VOUT}
+T {about 3.9 pF: couples a fast VOUT fall into pg; with MB2 it holds pg for about 0.6 us (tt), longer than the droop; bottom plate on VOUT} -40 2550 0 0 0.2 0.2 {}
