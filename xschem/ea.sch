@@ -533,8 +533,8 @@ C {lab_pin.sym} 1540 1860 0 0 {name=l102 sig_type=std_logic lab=enb}
 T {clamps sf while VOUT falls at turn-off} 1560 1950 0 0 0.2 0.2 {}
 T {droop boost} 0 2040 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2160 0 0 {name=MB1
-W=0.8
-L=2
+W=1.6
+L=4
 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -553,7 +553,7 @@ N 20 2160 60 2160 {lab=VSS}
 C {lab_pin.sym} 60 2160 0 1 {name=l105 sig_type=std_logic lab=VSS}
 N -20 2160 -60 2160 {lab=vbn}
 C {lab_pin.sym} -60 2160 0 0 {name=l106 sig_type=std_logic lab=vbn}
-T {two units of M9: 0.2 uA into the detector diode, enough to drain pg within about 40 us after wake-up has pushed it above VIN (ss_cold)} -40 2250 0 0 0.2 0.2 {}
+T {W/L of M9 at four times its area, for matching to MB4; two units give 0.2 uA into the detector diode, enough to drain pg within about 40 us after wake-up has pushed it above VIN (ss_cold)} -40 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2160 0 0 {name=MB2
 W=4
 L=2
@@ -599,8 +599,8 @@ N 780 2160 740 2160 {lab=pg}
 C {lab_pin.sym} 740 2160 0 0 {name=l114 sig_type=std_logic lab=pg}
 T {five units of MB2 at its VSG: 0.5 uA at rest} 760 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2160 0 0 {name=MB4
-W=6
-L=2
+W=16
+L=4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -619,10 +619,10 @@ N 1220 2160 1260 2160 {lab=VSS}
 C {lab_pin.sym} 1260 2160 0 1 {name=l117 sig_type=std_logic lab=VSS}
 N 1180 2160 1140 2160 {lab=vbn}
 C {lab_pin.sym} 1140 2160 0 0 {name=l118 sig_type=std_logic lab=vbn}
-T {dead zone: 7.5 units of M9 sink 0.75 uA, 1.5 times what MB3 gives at rest, so MB5 and MB6 stay off and the loop does not see the boost} 1160 2250 0 0 0.2 0.2 {}
+T {dead zone: ten MB1-sized units sink 1 uA, twice what MB3 gives at rest, so MB5 and MB6 stay off under mismatch at ff_hot and the loop does not see the boost} 1160 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2160 0 0 {name=MB5
-W=2
-L=1
+W=1
+L=0.5
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -641,11 +641,11 @@ N 1620 2160 1660 2160 {lab=VSS}
 C {lab_pin.sym} 1660 2160 0 1 {name=l121 sig_type=std_logic lab=VSS}
 N 1580 2160 1540 2160 {lab=bx}
 C {lab_pin.sym} 1540 2160 0 0 {name=l122 sig_type=std_logic lab=bx}
-T {mirror diode for MB3's current above the dead zone} 1560 2250 0 0 0.2 0.2 {}
+T {mirror diode for MB3's current above the dead zone; small and short so that bx rises within tens of ns} 1560 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2160 0 0 {name=MB6
-W=2
-L=1
-nf=1 mult=8
+W=1
+L=0.5
+nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -663,7 +663,7 @@ N 2020 2160 2060 2160 {lab=VSS}
 C {lab_pin.sym} 2060 2160 0 1 {name=l125 sig_type=std_logic lab=VSS}
 N 1980 2160 1940 2160 {lab=bx}
 C {lab_pin.sym} 1940 2160 0 0 {name=l126 sig_type=std_logic lab=bx}
-T {eight units of MB5: pulls GATE down with tens of uA while VOUT droops} 1960 2250 0 0 0.2 0.2 {}
+T {16 units of MB5: pulls GATE down with tens of uA while VOUT droops} 1960 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 2160 0 0 {name=MB7
 W=0.5
 L=0.5

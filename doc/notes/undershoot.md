@@ -35,9 +35,17 @@ C2 times the droop. The sac raises the ea tail only after the load passes about 
    - The standard pfet_01v8 was tried for the detector: W=1 L=1 needs VSG = 0.77 V for 0.1 uA at
      ff_hot, so pg sat near VOUT and the boost never acted. The lvt device stays.
    - MB2/MB3 W=4 (deeper weak inversion), MB3 five units (0.5 uA idle), MB4 0.75 uA, MB6 eight
-     units: **169.3 mV at tt, 227.9 mV at ss_cold, 157.0 mV at ff_hot**; iq 11.48 uA at tt
-     (10.73 uA before). With MB3 at 1 uA idle the undershoot was 163 / 222 / 150 mV but iq
-     12.05 uA, over the stretch figure.
+     units: 169.3 mV at tt, 227.9 mV at ss_cold, 157.0 mV at ff_hot, iq 11.48 uA at tt (10.73 uA
+     before). With MB3 at 1 uA idle: 163 / 222 / 150 mV but iq 12.05 uA, over the stretch figure.
+   - The whole `signoff run` then failed at ff_hot with mismatch: vout_error 64.7 % (samples 12
+     and 17 at 1.98 V) and a loop that leads at 50 uA (sample 4). A dead zone of 1.5 times was
+     smaller than the mismatch of the small MB1 and MB4 units plus MB3's DIBL, so MB6 sank a few
+     uA at rest, far more than the ea's 0.2 uA of output current.
+   - Dead zone of 2 (MB4 1 uA) with MB1 and MB4 at W/L = 0.4 and four times M9's area, and MB5/MB6
+     at W=1 L=0.5 so that bx rises within tens of ns (MB6 16 units). A dead zone of 3 gave
+     211 / 189 / 222 mV (tt / ss_cold / ff_hot). With 2: **175.2 mV at tt, 160.9 mV at ss_cold,
+     182.3 mV at ff_hot** in the next whole `signoff run` (schematic), iq 11.63 uA at tt, vout_error
+     1.96 % worst and phase_margin 62.0 deg worst with mismatch.
 
-**Fix.** Attempt 3, as above. It is a large-signal path only: MB6 is off at rest, and the loop
-bench at tt gave 66.3 deg worst over 60 runs afterwards.
+**Fix.** Attempt 3, as above. It is a large-signal path only: MB6 is off at rest under mismatch
+at every corner the whole run covers, and the loop margins barely moved (62.3 to 62.0 deg worst).
