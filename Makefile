@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(shell cut -d: -f1 xschem/cells.txt)
 
-.PHONY: all venv generate netlist pytest signoff sim test table clean
+.PHONY: all venv generate netlist pytest faults signoff sim test table clean
 
 all: netlist
 
@@ -31,6 +31,10 @@ netlist:
 pytest: venv
 	$(PYTHON) -m pytest -v tests
 
+# Stand-in for the start-up fault that signoff cannot count (see signoff/pending)
+faults: venv
+	scripts/fault_startup.sh
+
 # Whole sign-off run of every configuration, then the open items
 signoff: venv netlist
 	@set -e; for config in $(CONFIGS); do \
@@ -50,7 +54,7 @@ sim: venv netlist
 table: venv
 	$(PYTHON) scripts/results_table.py build/signoff/guest_rail/spec/table.md
 
-test: generate netlist pytest signoff
+test: generate netlist pytest faults signoff
 
 clean:
 	rm -rf build
