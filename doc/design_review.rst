@@ -1,0 +1,156 @@
+Guest-rail design review
+========================
+
+The plan of Guest-rail (revision 2) was reviewed before design work by readers who had no part
+in it, working concrete cases by hand; a second reading of the plan and the specification added
+case S1. The project added P1 and P2 while building. For each case: what fails, how bad it is,
+what was done, and the run that covers it, with its result.
+
+Unless a line says otherwise, results come from the last whole ``signoff run
+signoff/guest_rail.toml`` on the schematic netlists of the seven leaf cells (no block is drawn,
+so nothing here comes from an extracted layout), at the corners tt (1.8 V, 27 C), ss_cold (1.6 V,
+-40 C) and ff_hot (1.98 V, 105 C), with the mismatch samples that the configuration names.
+
+Severity: blocking (the regulator does not work), serious (a limit is missed at some corner),
+minor (a measurement reads wrong), risk (least margin).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run and result
+   * - 1
+     - Cc on the ea's diode node makes the inner loop through GATE, the array, VOUT and Cc
+       underdamped near 13 to 18 MHz at 1 mA, while the first 0 dB crossing still reads about
+       110 deg.
+     - blocking
+     - Plain Miller Cc (C1, about 4 pF) from GATE to VOUT; the ea has one high-impedance node,
+       GATE. Phase margin is read at the worst of all unity-gain crossings up to 100 MHz, with
+       the gain margin beside it (measure.loop_margins; tests/cases/several_crossings_loop.sp).
+     - loop at 0, 50, 100, 200 uA, 1 mA and 5 mA, every corner, 10 mismatch samples each:
+       62.0 deg worst (ff_hot, 200 uA); one crossing in every run; gain margin 6.3 dB worst
+       (ff_hot, 200 uA). step rings 0.39 % at most.
+   * - 2
+     - The GATE hold pfet of the ea was on while the regulator was enabled, so VOUT stayed at
+       0 V.
+     - blocking
+     - EN and enb go to every block that switches; the hold pfet M12 has EN on its gate.
+     - vout at every corner (met, 1.96 % worst error); off with EN low prints VIN minus GATE:
+       0.004 mV or less at 105 C, every corner.
+   * - 3
+     - gm_p taken in weak inversion up to 1 mA: p2 / UGF of 1.3 to 1.6 at 100 to 200 uA, 35 to
+       42 deg.
+     - blocking
+     - The sac's aux share grows gradually, reaching full near 500 uA (sac bench below); the ea
+       tail follows aux.
+     - loop at 100 and 200 uA, every corner: 71.2 / 62.0 deg worst (ff_hot), 82.8 / 69.2 deg
+       (ss_cold), 77.2 / 66.4 deg (tt). The recorded load sweep at 130, 300 and 500 uA is not
+       built yet.
+   * - 4
+     - DIBL between the sense unit (draining into its resistor) and the array (draining into
+       VOUT) makes the sense current 2.5 to 16 times too high.
+     - serious
+     - A cascode of 20 pfet_01v8 W=1 L=0.5 holds SENSE within 70 mV of VOUT up to 500 uA; the
+       array uses L=0.18.
+     - sac bench, every corner: load at half the aux swing 178.9 uA (ss_cold) to 213.4 uA
+       (ff_hot), 193.9 uA at tt; aux at zero load 0.001 to 0.019 uA. loop at 0 and 50 uA,
+       ss_cold: 69.6 and 87.1 deg worst.
+   * - 5
+     - A threshold from the bias and one small sense unit spans 70 to 141 uA over corners, and
+       phase_margin ran without mismatch.
+     - serious
+     - VTH is a quarter of VOUT from the feedback divider; the sense unit is W=6 L=0.18;
+       phase_margin runs 10 mismatch samples at every corner and load.
+     - phase_margin with samples: 180 runs, 62.0 to 90.5 deg. The threshold spread under
+       mismatch is not printed on its own.
+   * - 6
+     - Leakage allowed up to 2 uA lets the array carry its minimum at VSG = 62 mV, where the
+       ea's source is out of saturation: 9 to 17 mV of error at ff_hot, zero load.
+     - serious
+     - L=0.18 in the array; GATE stays 130 mV or more below VIN at zero load.
+     - vout at ff_hot, 1.98 V, zero load, 20 samples: VIN minus GATE 303 mV or more; off at
+       105 C: 0.24 uA at ff_hot.
+   * - 7
+     - wake and iq started with every node at 0 V: a dead bias read as a 0.06 us wake-up and as
+       6 uA of idle current.
+     - serious
+     - wake and iq start from a settled EN-low state with VIN present; wake and ramp load with
+       1.2 kOhm; every bench from EN stops with an error unless VOUT ends within 3 % of 1.2 V.
+       The fault tests/faults/bias_no_startup.patch leaves out MSTART.
+     - wake (3.71 us worst, ss_cold), iq (11.63 uA at tt, window starting at 1.2055 V). With
+       the fault, iq stops with "the regulator did not start". signoff counts only a row going
+       from pass to fail as a catch, so its faults check stays open in signoff/pending
+       (reason 'tool:'); scripts/fault_startup.sh stands in and passes.
+   * - 8
+     - After 5 mA falls to zero, M21 takes microseconds to regain current through its gate
+       filter: 28 to 35 deg each time the domain sleeps.
+     - serious
+     - A floor of 0.4 uA from vbn in M20 keeps M21 at 3.2 uA or more at every load.
+     - step with a 20 uA probe 1 us after the falling edge: ringing 0.24 % (tt), 0.02 %
+       (ss_cold), 0.39 % (ff_hot).
+   * - 9
+     - The full run needed 71 to 214 CPU-minutes against CI's 30-minute aim.
+     - serious
+     - vout is DC, seeded with .nodeset and failing when the bias current is zero; the
+       divider-tap fault is to aim at vout_typical.
+     - A whole signoff run without the fault took 2 min 1 s of wall time and 10 CPU-minutes on
+       this 8-core machine; the CI wall time is recorded in the README.
+   * - 10
+     - With Cc at GATE, GATE slews from VIN on the smallest tail: about 16 us at tt before the
+       array conducts.
+     - serious
+     - VTH from VOUT is near 0 V during wake-up, so the sac gives the ea about half its tail.
+     - wake at every corner: 1.02 (ff_hot), 2.00 (tt), 3.71 us (ss_cold) at 1 mA.
+   * - 11
+     - A zero-load wake-up ends on the slow loop; an early iq window includes charging
+       current.
+     - minor
+     - iq and vout wait for VOUT to settle and print VOUT at the start of their window.
+     - iq at tt: VOUT 1.2055 V at the window start, drift -0.00002 mV over the window.
+   * - 12
+     - The beta multiplier's bulk is grounded, so I = UT ln K / R: every bias current 26 % low.
+     - minor
+     - R of the bias is about 100 kOhm (moderate inversion raises the voltage across it above
+       UT ln 4): ``signoff sim ... bias_block --corner tt`` gave 0.988 uA in its two branches
+       and a start within 0.06 us of EN.
+     - iq (11.63 uA at tt) and loop ugf_hz.
+   * - 13
+     - With Cc at GATE, GATE follows VOUT about one to one until the sac moves: the least margin
+       of the plan, on undershoot.
+     - risk
+     - See S1: an active droop boost in the ea.
+     - step at every corner: 175.2 (tt), 160.9 (ss_cold), 182.3 mV (ff_hot), limit 250 mV.
+   * - S1
+     - The undershoot budget assumed e-fold current growth per 38 mV of droop up to 5 mA; with
+       the array in moderate inversion GATE must move 240 mV to reach 1 mA, more than capacitive
+       coupling from VOUT can give. Held in simulation: as first built (C2 coupling into the
+       source of the common-gate M16) the step gave 284.1 mV at tt and 298.3 mV at ff_hot.
+     - serious
+     - Two larger C2 were tried and missed (257.7 and 332.1 mV at tt). The fix is a droop boost
+       in the ea: C3 couples VOUT into a weak-inversion PMOS mirror biased from VIN, whose current
+       grows e-fold per 35 mV of fast droop; a dead zone of 2 keeps its output MB6 off at rest.
+       doc/notes/undershoot.md has each attempt.
+     - step at every corner (figures in row 13); vout_error 1.96 % and phase_margin 62.0 deg
+       worst with mismatch after the change; iq 11.63 uA at tt.
+   * - P1
+     - With the loop broken at VFB, VTH still follows VOUT, and the inner loop VOUT, VTH, sac,
+       aux, ea tail, GATE is positive at low loads: the open loop has a right-half-plane pole,
+       and its gain starts at -180 deg. A margin read from 1 Hz failed or misread.
+     - minor
+     - The loop sweep starts at 1 mHz; loop_margins accepts a negative DC gain only above 1 with
+       its phase rising towards -90 deg, and prints dc_phase_deg. doc/notes/loop_inner_positive.md.
+     - pytest: tests/cases/inner_positive_loop.sp (89.6 deg) and its swapped sign, which must
+       fail. loop at every corner as in row 1.
+   * - P2
+     - The ea's input pair left saturation at ss_cold, 1.6 V, full tail: psrr_100k 5.8 dB and
+       vout_error 3.21 % in the first whole run.
+     - serious
+     - lvt diode loads and mirrors W=4 L=2; 4 uA aux tail. doc/notes/ea_headroom_ss_cold.md.
+     - psrr: 23.7 dB worst (ss_cold), 26.0 dB at tt; vout_error 1.96 % worst.
+
+Not run: the crossings (ss at 105 C, ff at -40 C, ff at 1.6 V, passives against transistors),
+the recorded load sweep of row 3 and the model; they stand in signoff/pending.
