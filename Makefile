@@ -47,7 +47,7 @@ signoff: venv netlist
 # Step and loop at the typical corner, with their plots
 sim: venv netlist
 	signoff sim signoff/guest_rail.toml step --corner tt
-	signoff sim signoff/guest_rail.toml loop --corner tt --at iload=0,0.005
+	signoff sim signoff/guest_rail.toml loop --corner tt --samples 0 --at iload=0,0.0002,0.005
 	$(PYTHON) scripts/plot.py
 
 # Results table of the README from the last sign-off run

@@ -32,13 +32,17 @@ def plot_step():
     traces = measure.read_raw(path)
     time = np.real(traces["time"]) * 1e6
     vout = np.real(traces["v(vout)"])
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(time, vout * 1e3, linewidth=0.9)
-    axes.set_xlim(50, 120)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("VOUT (mV)")
-    axes.set_title("0 to 5 mA and back, 1 us edges, tt (schematic)")
-    axes.grid(alpha=0.3)
+    figure, (whole, edge) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True,
+                                         gridspec_kw={"width_ratios": [2, 1]})
+    for axes, (start, stop) in ((whole, (55, 120)), (edge, (59.8, 61.5))):
+        shown = (time >= start) & (time <= stop)
+        axes.plot(time[shown], vout[shown] * 1e3, linewidth=0.9)
+        axes.set_xlim(start, stop)
+        axes.set_xlabel("time (us)")
+        axes.grid(alpha=0.3)
+    whole.set_ylabel("VOUT (mV)")
+    whole.set_title("0 to 5 mA at 60 us, back at 80 us, tt", fontsize=9)
+    edge.set_title("rising load edge (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / "step_tt.png")
     plt.close(figure)
@@ -47,19 +51,20 @@ def plot_step():
 # Loop gain at each simulated load
 def plot_loop():
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True)
-    for path in runs("loop", "loop_v.raw"):
+    for path in sorted(runs("loop", "loop_v.raw"), key=lambda p: float(p.parent.name.split("iload_")[1].split("_")[0])):
         print(f"plot: loop from {path.parent.relative_to(ROOT)}")
         voltage = measure.read_raw(path)
         current = measure.read_raw(path.parent / "loop_i.raw")
         freq = np.real(voltage["frequency"])
         gain = measure.loop_gain_from_probe(voltage["v(vfb_tap)"], voltage["v(vfb)"], current["i(vprobe)"])
-        label = path.parent.name
+        load = float(path.parent.name.split("iload_")[1].split("_")[0])
+        label = f"{load * 1e3:g} mA"
         magnitude.semilogx(freq, 20 * np.log10(np.abs(gain)), linewidth=0.9, label=label)
         phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), linewidth=0.9, label=label)
     magnitude.set_ylabel("|T| (dB)")
     magnitude.axhline(0, color="grey", linewidth=0.5)
     magnitude.legend(fontsize=7)
-    magnitude.set_title("Loop gain at VFB, tt (schematic)")
+    magnitude.set_title("Loop gain at VFB, tt, nominal devices (schematic)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.axhline(-180, color="grey", linewidth=0.5)

@@ -13,13 +13,14 @@ END = "<!-- results end -->"
 
 
 def figures_of_rows(config):
-    """Row name to figure, from the configuration and the files it includes."""
+    """Row text (signoff's first column) to row name and figure, from the configuration and the
+    files it includes."""
     rows = {}
     data = tomllib.loads((ROOT / config).read_text())
     for included in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
         rows.update(figures_of_rows(included))
     for spec in data.get("spec", []):
-        rows[spec["name"]] = spec["figure"]
+        rows[spec.get("about", spec["name"])] = (spec["name"], spec["figure"])
     return rows
 
 
@@ -48,11 +49,16 @@ def main(argv):
         raise SystemExit(f"results_table: {table} holds no table")
     out = [lines[0] + " Run | Netlist |", lines[1] + "---|---|"]
     for line in lines[2:]:
-        row = line.split("|")[1].strip()
-        if row not in figures:
-            raise SystemExit(f"results_table: row {row} is not in signoff/guest_rail.toml")
-        bench = figures[row].split(".")[0]
-        out.append(f"{line} signoff run, bench {bench} | {sources.get(row, 'schematic')} |")
+        text = line.split("|")[1].strip()
+        key = text if text in figures else text.removesuffix(" (stretch)")
+        if key not in figures:
+            raise SystemExit(f"results_table: row '{text}' is not in signoff/guest_rail.toml")
+        row, figure = figures[key]
+        bench = figure.split(".")[0]
+        if row in sources:
+            out.append(f"{line} signoff run, bench {bench} | {sources[row]} |")
+        else:
+            out.append(f"{line} not run: no value from bench {bench} | none |")
     print(f"results_table: {len(out) - 2} rows from {table}")
 
     # Replace the block between the markers
