@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(shell cut -d: -f1 xschem/cells.txt)
 
-.PHONY: all venv generate netlist pytest faults signoff sim test table clean
+.PHONY: all venv generate netlist pytest faults signoff sim crossings test table clean
 
 all: netlist
 
@@ -49,6 +49,10 @@ sim: venv netlist
 	signoff sim signoff/guest_rail.toml step --corner tt
 	signoff sim signoff/guest_rail.toml loop --corner tt --samples 0 --at iload=0,0.0002,0.005
 	$(PYTHON) scripts/plot.py
+
+# Corner crossings outside CI (results in doc/crossings.md)
+crossings: venv netlist
+	scripts/crossings.sh
 
 # Results table of the README from the last sign-off run
 table: venv

@@ -134,8 +134,11 @@ minor (a measurement reads wrong), risk (least margin).
        in the ea: C3 couples VOUT into a weak-inversion PMOS mirror biased from VIN, whose current
        grows e-fold per 35 mV of fast droop; a dead zone of 2 keeps its output MB6 off at rest.
        doc/notes/undershoot.md has each attempt.
-     - step at every corner (figures in row 13); vout_error 1.96 % and phase_margin 62.0 deg
-       worst with mismatch after the change; iq 11.63 uA at tt.
+     - step at every corner (figures in row 13); the project's rows undershoot_hot (step at
+       105 C at every process corner) and undershoot_wake (a step 30 us after EN, while the
+       boost's detector recovers from wake-up); vout_error and phase_margin with mismatch after
+       the change; iq at tt. The step bench also ran at the five corner crossings
+       (doc/crossings.md): 204.6 mV worst, at ss, 1.6 V, 105 C.
    * - P1
      - With the loop broken at VFB, VTH still follows VOUT, and the inner loop VOUT, VTH, sac,
        aux, ea tail, GATE is positive at low loads: the open loop has a right-half-plane pole,
@@ -152,5 +155,7 @@ minor (a measurement reads wrong), risk (least margin).
      - lvt diode loads and mirrors W=4 L=2; 4 uA aux tail. doc/notes/ea_headroom_ss_cold.md.
      - psrr: 23.7 dB worst (ss_cold), 26.0 dB at tt; vout_error 1.96 % worst.
 
-Not run: the crossings (ss at 105 C, ff at -40 C, ff at 1.6 V, passives against transistors),
-the recorded load sweep of row 3 and the model; they stand in signoff/pending.
+The corner crossings (ss at 105 C, ff at -40 C, ff at 1.6 V, passives against transistors) ran
+once for each block bench and for step and vout outside CI (``make crossings``,
+doc/crossings.md); all met. Not run: the recorded load sweep of row 3 and the model, which stands
+in signoff/pending.

@@ -17,6 +17,7 @@ EN_RISE = 5e-6
 STEP_RISE = 60e-6
 STEP_FALL = 80e-6
 STEP_PROBE = 82e-6
+WAKE_STEP_RISE = 35e-6  # step_wake: 30 us after EN rises at 5 us
 EDGE = 1e-6
 
 
@@ -107,6 +108,16 @@ def step():
     report("ringing_pct", measure.ringing(time, vout, STEP_PROBE, time[-1] - STEP_PROBE), 100)
 
 
+def step_wake():
+    traces = load("step_wake.raw")
+    time = axis(traces, "time")
+    vout = np.real(measure.trace(traces, "v(vout)"))
+    before = measure.window_average(time, vout, WAKE_STEP_RISE - 1e-6, WAKE_STEP_RISE)
+    report("vout_before_v", before)
+    require_started(before, "the load step")
+    report("undershoot_mv", measure.undershoot(time, vout, [WAKE_STEP_RISE], 10e-6), 1e3)
+
+
 # Loop gain by double injection
 
 def loop():
@@ -190,6 +201,7 @@ BENCHES = {
     "wake": wake,
     "ramp": ramp,
     "step": step,
+    "step_wake": step_wake,
     "loop": loop,
     "psrr": psrr,
     "vout": vout,

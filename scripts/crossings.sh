@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# Corner crossings outside CI: each block bench, and the step and vout benches of the regulator,
+# once at ss 105 C (1.6 V), ff -40 C (1.98 V) and ff 1.6 V (105 C) with the passives of the
+# locked corner, and at ss -40 C with low passives and ff 105 C with high passives
+# (signoff/crossings/passives.toml). Prints each bench's figures; doc/crossings.md records a run.
+# Usage: scripts/crossings.sh [BENCH...]
+set -uo pipefail
+cd "$(dirname "$0")/.."
+main=signoff/guest_rail.toml
+passives=signoff/crossings/passives.toml
+benches=("$@")
+[ ${#benches[@]} -gt 0 ] || benches=(bias_block ea_block sac_block follower_block step vout)
+status=0
+for bench in "${benches[@]}"; do
+  for crossing in "$main ss_cold temp=105" "$main ff_hot temp=-40" "$main ff_hot vdd=1.6" \
+                  "$passives ss_cold_rc_low" "$passives ff_hot_rc_high"; do
+    set -- $crossing
+    config=$1 corner=$2
+    at=()
+    [ $# -gt 2 ] && at=(--at "$3")
+    echo "== $bench at $corner ${at[*]:1}"
+    if ! signoff sim "$config" "$bench" --corner "$corner" "${at[@]}" 2>&1 \
+        | grep -E "^$bench |^row |error"; then
+      status=1
+    fi
+  done
+done
+exit $status

@@ -76,11 +76,12 @@ A droop boost in the ea answers fast load steps before the sac moves: a 3.9 pF c
 VOUT into a weak-inversion PMOS mirror biased from VIN, whose current grows e-fold per 35 mV of
 fast droop; a dead zone of 2 keeps its output off at rest. After wake-up it needs about 40 us at
 ss_cold to recover full strength, because wake-up lifts its detector node above VIN
-(doc/notes/undershoot.md); the step bench waits 55 us after EN.
+(doc/notes/undershoot.md). The step bench waits 55 us after EN; the step_wake bench steps 30 us
+after EN.
 
 ## Not yet verified
 
 The model and its phase-margin comparison, output noise, the layout and everything extracted,
-the runs at the corner crossings (ss at 105 C, ff at -40 C, ff at 1.6 V, passives against
-transistors), and the recorded load sweep between 100 and 500 uA. A load step within 40 us of
-wake-up has not been simulated.
+and the recorded load sweep between 100 and 500 uA. The corner crossings ran for the block
+benches and for step and vout only (doc/crossings.md). Load steps after wake-up were simulated
+only 30 us after EN (the undershoot_wake row).
