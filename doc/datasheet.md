@@ -37,6 +37,8 @@ VIN through 0.5 Ohm.
 | Gain margin | as above | 6.4 dB (200 uA) | 6.3 dB (ff_hot, 200 uA) | none | run, loop |
 | Unity-gain frequency | nominal devices | 42 kHz at 0, 0.92 MHz at 200 uA, 1.36 MHz at 5 mA | | none | sim, loop |
 | Undershoot | 0 to 5 mA in 1 us | 175.2 mV | 182.3 mV (ff_hot) | at most 250 mV | run, step |
+| Undershoot, hot | 0 to 5 mA in 1 us, 105 C at each process corner | 194.7 mV (tt devices, 105 C) | 204.6 mV (ss, 105 C) | at most 250 mV (project's row) | run, step |
+| Undershoot after wake-up | 0 to 5 mA in 1 us, 30 us after EN rises | 174.8 mV | 246.7 mV (ss_cold) | at most 250 mV (project's row) | run, step_wake |
 | Overshoot | 5 mA to 0 in 1 us | 137.8 mV | 141.0 mV (ff_hot) | none | run, step |
 | Ringing | 20 uA probe 1 us after the release | 0.24 % | 0.39 % (ff_hot) | none | run, step |
 | Supply rejection | 100 kHz, 5 mA | 26.0 dB | 23.7 dB (ss_cold) | at least 20 dB | run, psrr |
