@@ -96,26 +96,27 @@ def ramp():
 
 # Load step and release
 
-def step():
-    traces = load("step.raw")
+def load_step(raw, rise, settle):
+    """VOUT of a load-step run, after reporting VOUT over `settle` before the rising edge and
+    the undershoot of that edge."""
+    traces = load(raw)
     time = axis(traces, "time")
     vout = np.real(measure.trace(traces, "v(vout)"))
-    before = measure.window_average(time, vout, STEP_RISE - 5e-6, STEP_RISE)
+    before = measure.window_average(time, vout, rise - settle, rise)
     report("vout_before_v", before)
     require_started(before, "the load step")
-    report("undershoot_mv", measure.undershoot(time, vout, [STEP_RISE], 10e-6), 1e3)
+    report("undershoot_mv", measure.undershoot(time, vout, [rise], 10e-6), 1e3)
+    return time, vout
+
+
+def step():
+    time, vout = load_step("step.raw", STEP_RISE, 5e-6)
     report("overshoot_mv", measure.overshoot(time, vout, [STEP_FALL], STEP_PROBE - STEP_FALL), 1e3)
     report("ringing_pct", measure.ringing(time, vout, STEP_PROBE, time[-1] - STEP_PROBE), 100)
 
 
 def step_wake():
-    traces = load("step_wake.raw")
-    time = axis(traces, "time")
-    vout = np.real(measure.trace(traces, "v(vout)"))
-    before = measure.window_average(time, vout, WAKE_STEP_RISE - 1e-6, WAKE_STEP_RISE)
-    report("vout_before_v", before)
-    require_started(before, "the load step")
-    report("undershoot_mv", measure.undershoot(time, vout, [WAKE_STEP_RISE], 10e-6), 1e3)
+    load_step("step_wake.raw", WAKE_STEP_RISE, 1e-6)
 
 
 # Loop gain by double injection
