@@ -76,7 +76,7 @@ make sim     # step and loop benches at tt, writing doc/plots/step_tt.png and do
 make test    # netlists, pytest, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. CI_WALL_TIME
+`bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. In a fresh clone with an empty HOME on an 8-core machine, CI took 2 min 20 s of wall time (11.5 CPU-minutes), of which `make test` took 140 s including the Python packages; it ended SIGNOFF OPEN. `make crossings` runs the corner crossings outside CI (doc/crossings.md).
 
 ## Open items
 
