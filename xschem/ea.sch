@@ -415,7 +415,7 @@ N 800 1230 800 1200 {lab=sf}
 C {lab_pin.sym} 800 1200 1 0 {name=l79 sig_type=std_logic lab=sf}
 N 800 1290 800 1320 {lab=VOUT}
 C {lab_pin.sym} 800 1320 3 0 {name=l80 sig_type=std_logic lab=VOUT}
-T {couples a fast VOUT fall into the source of M16} 760 1350 0 0 0.2 0.2 {}
+T {31 x 31 um, about 1.9 pF: couples a fast VOUT fall into the source of M16; larger C2 adds to Cc in the loop and rang (doc/notes/undershoot.md)} 760 1350 0 0 0.2 0.2 {}
 T {compensation} 0 1440 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 N 0 1530 0 1500 {lab=GATE}
