@@ -81,7 +81,7 @@ ss_cold to recover full strength, because wake-up lifts its detector node above 
 (doc/notes/undershoot.md). The step bench waits 55 us after EN; the step_wake bench steps 30 us
 after EN.
 
-## Not yet verified
+## Not yet run or built
 
 The model and its phase-margin comparison, output noise, the layout and everything extracted,
 and the recorded load sweep between 100 and 500 uA. The corner crossings ran for the block
