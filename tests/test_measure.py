@@ -54,13 +54,6 @@ def test_two_pole_margin(tmp_path):
     assert measure.loop_margins(freq, voltage_only)["pm_deg"] > expected_pm + 20
 
 
-def test_two_pole_sign(tmp_path):
-    folder = simulate("two_pole_loop.sp", tmp_path)
-    freq, gain, _ = probe_loop_gain(folder, "two_pole")
-    with pytest.raises(MeasureError, match="not negative feedback"):
-        measure.loop_margins(freq, -gain)
-
-
 def test_two_pole_doubled_gain(tmp_path):
     folder = simulate("two_pole_loop.sp", tmp_path)
     freq, gain, _ = probe_loop_gain(folder, "two_pole")
@@ -88,9 +81,12 @@ def test_inner_positive_loop_margin(tmp_path):
     assert margins["ugf_hz"] == pytest.approx(5e3, rel=0.02)
 
 
-def test_inner_positive_loop_sign(tmp_path):
-    folder = simulate("inner_positive_loop.sp", tmp_path)
-    freq, gain, _ = probe_loop_gain(folder, "inner")
+# A swapped sign must fail, for the ordinary loop and for the one with an inner positive loop
+
+@pytest.mark.parametrize("deck, prefix", [("two_pole_loop.sp", "two_pole"), ("inner_positive_loop.sp", "inner")])
+def test_swapped_sign(tmp_path, deck, prefix):
+    folder = simulate(deck, tmp_path)
+    freq, gain, _ = probe_loop_gain(folder, prefix)
     with pytest.raises(MeasureError, match="not negative feedback"):
         measure.loop_margins(freq, -gain)
 
@@ -147,9 +143,12 @@ def test_missing_raw(tmp_path):
         measure.read_raw(tmp_path / "absent.raw")
 
 
-def test_garbled_raw():
+def test_garbled_raw(tmp_path):
+    # A binary raw header that promises 2 variables and 100 points, followed by 4 bytes of data
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes((CASES / "garbled_raw_header.txt").read_bytes() + b"\x00\x00\x00\x01")
     with pytest.raises(MeasureError, match="cannot be read|unequal or zero length|holds no traces"):
-        measure.read_raw(CASES / "garbled.raw")
+        measure.read_raw(garbled)
 
 
 def test_truncated_raw(tmp_path):
