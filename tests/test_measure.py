@@ -144,9 +144,9 @@ def test_missing_raw(tmp_path):
 
 
 def test_garbled_raw(tmp_path):
-    # A binary raw header that promises 2 variables and 100 points, followed by 4 bytes of data
+    # A binary raw header that promises 2 variables and 100 points, followed by 5 bytes of data
     garbled = tmp_path / "garbled.raw"
-    garbled.write_bytes((CASES / "garbled_raw_header.txt").read_bytes() + b"\x00\x00\x00\x01")
+    garbled.write_bytes((CASES / "garbled_raw_header.txt").read_bytes() + b"\x00\x00\x00\x00\x01")
     with pytest.raises(MeasureError, match="cannot be read|unequal or zero length|holds no traces"):
         measure.read_raw(garbled)
 
