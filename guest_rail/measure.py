@@ -24,8 +24,6 @@ def read_raw(path):
         raw = RawRead(path, verbose=False, dialect="ngspice")
         names = raw.get_trace_names()
         traces = {name.lower(): np.asarray(raw.get_trace(name).get_wave()) for name in names}
-    except MeasureError:
-        raise
     except Exception as error:
         raise MeasureError(f"raw file {path} cannot be read: {error}") from error
     if not traces:

@@ -18,7 +18,6 @@ STEP_RISE = 60e-6
 STEP_FALL = 80e-6
 STEP_PROBE = 82e-6
 WAKE_STEP_RISE = 35e-6  # step_wake: 30 us after EN rises at 5 us
-EDGE = 1e-6
 
 
 def run_folder():
@@ -150,8 +149,9 @@ def loop():
 def psrr():
     traces = load("psrr.raw")
     freq = axis(traces, "frequency")
-    report("psrr_db", measure.psrr_db(freq, measure.trace(traces, "v(vout)"), measure.trace(traces, "v(vin)"), 100e3))
-    report("psrr_1k_db", measure.psrr_db(freq, measure.trace(traces, "v(vout)"), measure.trace(traces, "v(vin)"), 1e3))
+    v_out, v_in = measure.trace(traces, "v(vout)"), measure.trace(traces, "v(vin)")
+    report("psrr_db", measure.psrr_db(freq, v_out, v_in, 100e3))
+    report("psrr_1k_db", measure.psrr_db(freq, v_out, v_in, 1e3))
 
 
 # DC output at zero load and 5 mA
