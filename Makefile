@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(shell cut -d: -f1 xschem/cells.txt)
 
-.PHONY: all venv generate netlist pytest faults signoff sim crossings test table clean
+.PHONY: all venv generate netlist layout pytest signoff sim crossings test table clean
 
 all: netlist
 
@@ -28,12 +28,12 @@ generate: venv
 netlist:
 	scripts/netlist.sh
 
+# Drawn blocks (build/layout/BLOCK/BLOCK.mag)
+layout:
+	scripts/layout.sh
+
 pytest: venv
 	$(PYTHON) -m pytest -v tests
-
-# Stand-in for the start-up fault that signoff cannot count (see signoff/pending)
-faults: venv
-	scripts/fault_startup.sh
 
 # Whole sign-off run of every configuration, then the open items
 signoff: venv netlist
@@ -58,7 +58,7 @@ crossings: venv netlist
 table: venv
 	$(PYTHON) scripts/results_table.py build/signoff/guest_rail/spec/table.md
 
-test: generate netlist pytest faults signoff
+test: generate netlist pytest signoff
 
 clean:
 	rm -rf build

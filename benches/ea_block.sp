@@ -30,11 +30,12 @@ Xdut vin_ea 0 en enb vref vfb gate vout vbn aux ea
 * Pass device stand-in
 Xpass vout gate vin vin sky130_fd_pr__pfet_01v8 L=0.18 W=600 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58 nrd=0.00048 nrs=0.00048 sa=0 sb=0 sd=0 mult=1 m=1
 
-* Divider stand-in, four 150 kOhm units, VFB one unit below VOUT
+* Divider stand-in, four 150 kOhm units, VFB one unit below VOUT, with its 1 pF across the top unit
 Xr1 vout tap 0 sky130_fd_pr__res_high_po W=0.35 L=149.5 mult=1 m=1
 Xr2 tap mid 0 sky130_fd_pr__res_high_po W=0.35 L=149.5 mult=1 m=1
 Xr3 mid vth 0 sky130_fd_pr__res_high_po W=0.35 L=149.5 mult=1 m=1
 Xr4 vth 0 0 sky130_fd_pr__res_high_po W=0.35 L=149.5 mult=1 m=1
+Xcff tap vout sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
 * Output capacitor stand-in, 200 pF
 Xcout vout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=110 m=110

@@ -45,3 +45,10 @@ C {devices/lab_pin.sym} -20 -120 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l9 sig_type=std_logic lab=VSS}
+T {Cff: W=L=22, about 1 pF across R1, cancels the pole of the divider with the ea input} 140 -220 0 0 0.3 0.3 {}
+T {capacitance near the unity-gain frequency. Top plate on VFB, bottom plate on VOUT} 140 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -120 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+N 300 -150 300 -170 {lab=VFB}
+C {devices/lab_pin.sym} 300 -170 1 0 {name=l10 sig_type=std_logic lab=VFB}
+N 300 -90 300 -70 {lab=VOUT}
+C {devices/lab_pin.sym} 300 -70 3 0 {name=l11 sig_type=std_logic lab=VOUT}
