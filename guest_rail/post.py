@@ -18,6 +18,8 @@ STEP_RISE = 60e-6
 STEP_FALL = 80e-6
 STEP_PROBE = 82e-6
 WAKE_STEP_RISE = 35e-6  # step_wake: 30 us after EN rises at 5 us
+LINE_RISE = 120e-6
+LINE_FALL = 180e-6
 
 
 def run_folder():
@@ -91,6 +93,34 @@ def ramp():
     final = measure.window_average(time, vout, time[-1] - 10e-6, time[-1])
     report("vout_final_v", final)
     report("error_pct", abs(final - VOUT_NOMINAL) / VOUT_NOMINAL, 100)
+
+
+# Fast supply ramp with enable tied to the supply
+
+def ramp_fast():
+    traces = load("ramp_fast.raw")
+    time = axis(traces, "time")
+    vout = np.real(measure.trace(traces, "v(vout)"))
+    final = measure.window_average(time, vout, time[-1] - 10e-6, time[-1])
+    report("vout_final_v", final)
+    report("peak_v", vout.max())
+    report("overshoot_mv", max(0.0, vout.max() - VOUT_NOMINAL), 1e3)
+
+
+# Supply step from 1.6 to 1.98 V and back
+
+def line():
+    traces = load("line.raw")
+    time = axis(traces, "time")
+    vout = np.real(measure.trace(traces, "v(vout)"))
+    before = measure.window_average(time, vout, LINE_RISE - 5e-6, LINE_RISE)
+    report("vout_before_v", before)
+    require_started(before, "the supply step")
+    rise = measure.overshoot(time, vout, [LINE_RISE], LINE_FALL - LINE_RISE, before=5e-6)
+    fall = measure.undershoot(time, vout, [LINE_FALL], time[-1] - LINE_FALL, before=5e-6)
+    report("rise_mv", rise, 1e3)
+    report("fall_mv", fall, 1e3)
+    report("excursion_mv", max(rise, fall), 1e3)
 
 
 # Load step and release
@@ -201,6 +231,8 @@ BENCHES = {
     "iq": iq,
     "wake": wake,
     "ramp": ramp,
+    "ramp_fast": ramp_fast,
+    "line": line,
     "step": step,
     "step_wake": step_wake,
     "loop": loop,
