@@ -36,7 +36,7 @@ pytest: venv
 	$(PYTHON) -m pytest -v tests
 
 # Whole sign-off run of every configuration, then the open items
-signoff: venv netlist
+signoff: venv netlist layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
@@ -58,7 +58,7 @@ crossings: venv netlist
 table: venv
 	$(PYTHON) scripts/results_table.py build/signoff/guest_rail/spec/table.md
 
-test: generate netlist pytest signoff
+test: generate netlist layout pytest signoff
 
 clean:
 	rm -rf build
