@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(shell cut -d: -f1 xschem/cells.txt)
 
-.PHONY: all venv generate netlist layout pytest signoff sim crossings test table clean
+.PHONY: all venv generate netlist layout layout-plots pytest signoff sim crossings test table clean
 
 all: netlist
 
@@ -31,6 +31,10 @@ netlist:
 # Drawn blocks (build/layout/BLOCK/BLOCK.mag)
 layout:
 	scripts/layout.sh
+
+# Pictures of the drawn blocks (doc/plots/layout_BLOCK.png)
+layout-plots: layout
+	scripts/plot_layout.sh
 
 pytest: venv
 	$(PYTHON) -m pytest -v tests
