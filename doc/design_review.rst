@@ -3,13 +3,18 @@ Guest-rail design review
 
 The plan of Guest-rail (revision 2) was reviewed before design work by readers who had no part
 in it, working concrete cases by hand; a second reading of the plan and the specification added
-case S1. The project added P1 and P2 while building. For each case: what fails, how bad it is,
-what was done, and the run that covers it, with its result.
+case S1. The project added P1 and P2 while building. A review of the first landing, run on its
+schematic, added L1 to L5. For each case: what fails, how bad it is, what was done, and the run
+that covers it, with its result.
 
-Unless a line says otherwise, results come from the last whole ``signoff run
-signoff/guest_rail.toml`` on the schematic netlists of the seven leaf cells (no block is drawn,
-so nothing here comes from an extracted layout), at the corners tt (1.8 V, 27 C), ss_cold (1.6 V,
--40 C) and ff_hot (1.98 V, 105 C), with the mismatch samples that the configuration names.
+Rows 1 to 13, S1, P1 and P2 give the figures of the whole ``signoff run
+signoff/guest_rail.toml`` of the first landing, on the schematic netlists of the seven leaf cells,
+unless a line says otherwise. Rows L1 to L5 give the figures of the whole run after the
+feed-forward capacitor went into the divider and ea, sac and follower were drawn: those three
+blocks are simulated from their extracted layouts (capacitance only), while bias, pass_array,
+fb_divider and cout_bank stay schematic with estimated wire loads. Both runs cover the corners tt
+(1.8 V, 27 C), ss_cold (1.6 V, -40 C) and ff_hot (1.98 V, 105 C), with the mismatch samples that
+the configuration names.
 
 Severity: blocking (the regulator does not work), serious (a limit is missed at some corner),
 minor (a measurement reads wrong), risk (least margin).
@@ -33,7 +38,7 @@ minor (a measurement reads wrong), risk (least margin).
        the gain margin beside it (measure.loop_margins; tests/cases/several_crossings_loop.sp).
      - loop at 0, 50, 100, 200 uA, 1 mA and 5 mA, every corner, 10 mismatch samples each:
        62.0 deg worst (ff_hot, 200 uA); one crossing in every run; gain margin 6.3 dB worst
-       (ff_hot, 200 uA). step rings 0.39 % at most.
+       (ff_hot, 200 uA), which L2 mends. step rings 0.39 % at most.
    * - 2
      - The GATE hold pfet of the ea was on while the regulator was enabled, so VOUT stayed at
        0 V.
@@ -48,8 +53,8 @@ minor (a measurement reads wrong), risk (least margin).
      - The sac's aux share grows gradually, reaching full near 500 uA (sac bench below); the ea
        tail follows aux.
      - loop at 100 and 200 uA, every corner: 71.2 / 62.0 deg worst (ff_hot), 82.8 / 69.2 deg
-       (ss_cold), 77.2 / 66.4 deg (tt). The recorded load sweep at 130, 300 and 500 uA is not
-       built yet.
+       (ss_cold), 77.2 / 66.4 deg (tt). The loads between, 130, 300 and 500 uA among them, are
+       the row phase_margin_between (L3).
    * - 4
      - DIBL between the sense unit (draining into its resistor) and the array (draining into
        VOUT) makes the sense current 2.5 to 16 times too high.
@@ -82,9 +87,8 @@ minor (a measurement reads wrong), risk (least margin).
        1.2 kOhm; every bench from EN stops with an error unless VOUT ends within 3 % of 1.2 V.
        The fault tests/faults/bias_no_startup.patch leaves out MSTART.
      - wake (3.71 us worst, ss_cold), iq (11.63 uA at tt, window starting at 1.2055 V). With
-       the fault, iq stops with "the regulator did not start". signoff counts only a row going
-       from pass to fail as a catch, so its faults check stays open in signoff/pending
-       (reason 'tool:'); scripts/fault_startup.sh stands in and passes.
+       the fault, iq stops with "the regulator did not start", and the fault is aimed at
+       supply_start (L1).
    * - 8
      - After 5 mA falls to zero, M21 takes microseconds to regain current through its gate
        filter: 28 to 35 deg each time the domain sleeps.
@@ -154,6 +158,53 @@ minor (a measurement reads wrong), risk (least margin).
      - serious
      - lvt diode loads and mirrors W=4 L=2; 4 uA aux tail. doc/notes/ea_headroom_ss_cold.md.
      - psrr: 23.7 dB worst (ss_cold), 26.0 dB at tt; vout_error 1.96 % worst.
+
+   * - L1
+     - The start-up fault stood in signoff/pending as a 'tool:' row, while the ramp bench catches
+       it by its figure: with MSTART left out, VOUT ends at 1.444 V at tt and 1.014 V at
+       ss_cold (error 20.3 and 15.5 %).
+     - serious
+     - The [[fault]] bias_no_startup fails spec:supply_start; the 'tool:' row, the stand-in
+       script and its make target are gone.
+     - faults check of the whole run: passed (supply_start goes from pass to fail). Before, by
+       ``signoff sim ... ramp`` on a patched copy: 20.30 % (tt), 15.48 % (ss_cold), 0.20 %
+       (ff_hot).
+   * - L2
+     - Gain margin 6.0 dB at 300 uA (ff_hot) and 7.0 dB at 250 uA (tt), with the -180 deg
+       crossing near 3 to 4 MHz; a small load step at 300 uA rang at about 3.5 MHz, and supply
+       rejection fell below 0 dB near 1 mA.
+     - serious
+     - The cause is the pole of the divider's resistance with the capacitance on VFB near the
+       unity-gain frequency. A 1 pF MIM capacitor across the divider's top unit (fb_divider C1)
+       cancels it; first attempt, kept (doc/notes/gain_margin.md).
+     - gain_margin (project's row, at least 10 dB, sixteen loads, every corner, 10 samples):
+       13.77 dB worst (ff_hot, 500 uA); 14.90 dB at tt, 16.77 dB at ss_cold. Supply rejection
+       at 1 mA (psrr deck with a 1 mA load in a scratch copy, tt and ff_hot) still dips to
+       -1.3 dB at 5.6 MHz, above the loop's bandwidth; no row covers it.
+   * - L3
+     - The worst phase margin lay between the locked loads: 57.9 deg at 400 uA, ff_hot,
+       nominal devices.
+     - serious
+     - Same fix as L2.
+     - phase_margin_between (project's row, at least 45 deg, ten loads, every corner, 10
+       samples): 67.54 deg worst (ff_hot, 250 uA); phase_margin 67.93 deg worst (ff_hot, 0 uA).
+   * - L4
+     - The sac's half-way load sits near 200 uA, not near the specification's 100 uA.
+     - minor
+     - Kept. With the sense resistor 1.4 and 2 times longer the threshold moved to 134 and
+       92 uA and the least phase margin at ff_hot, nominal devices, fell to 60.3 and 49.0 deg
+       (doc/notes/sac_threshold.md). The datasheet states the threshold as built.
+     - sac_threshold (reported): 193.95 uA at tt, 179.0 to 213.6 uA over the corners.
+   * - L5
+     - Transients that no row covered: a 1 us supply step, a 10 us supply ramp with EN tied, the
+       release overshoot.
+     - reported
+     - Benches line and ramp_fast with stretch rows, and release_overshoot on the step bench,
+       each at most 120 mV (10 % of 1.2 V). No fix yet.
+     - line_transient 327.6 mV worst (ss_cold, zero load; 323.9 mV at tt); fast_ramp_overshoot
+       324.8 mV at ff_hot (13.3 mV at ss_cold); release_overshoot 138.0 mV worst (ff_hot). All
+       three miss their stretch limits; the extracted core raised the first two from 274.8 and
+       236.6 mV on the schematic.
 
 The corner crossings (ss at 105 C, ff at -40 C, ff at 1.6 V, passives against transistors) ran
 once for each block bench and for step and vout outside CI (``make crossings``,
