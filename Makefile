@@ -49,13 +49,13 @@ signoff: venv netlist layout
 	@cat signoff/pending
 
 # Step and loop at the typical corner, with their plots
-sim: venv netlist
+sim: venv netlist layout
 	signoff sim signoff/guest_rail.toml step --corner tt
 	signoff sim signoff/guest_rail.toml loop --corner tt --samples 0 --at iload=0,0.0002,0.005
 	$(PYTHON) scripts/plot.py
 
 # Corner crossings outside CI (results in doc/crossings.md)
-crossings: venv netlist
+crossings: venv netlist layout
 	scripts/crossings.sh
 
 # Results table of the README from the last sign-off run

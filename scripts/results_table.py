@@ -24,6 +24,12 @@ def figures_of_rows(config):
     return rows
 
 
+def drawn_cells(config):
+    """Cells of the configuration that carry a layout, so that signoff simulates them extracted."""
+    data = tomllib.loads((ROOT / config).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
 def source_of_rows(values):
     """Row name to the kind of netlist its figures came from."""
     sources = {}
@@ -42,6 +48,12 @@ def main(argv):
         raise SystemExit(f"results_table: {table} does not exist; run 'make test' first")
     figures = figures_of_rows("signoff/guest_rail.toml")
     sources = source_of_rows(table.parent / "values.csv")
+
+    # signoff calls a netlist with any schematic cell in it schematic; name the drawn cells apart
+    drawn = drawn_cells("signoff/guest_rail.toml")
+    if drawn:
+        mixed = f"extracted {', '.join(drawn)}; schematic the rest"
+        sources = {row: mixed if kind == "schematic" else kind for row, kind in sources.items()}
 
     # Add the run and the netlist to every row of signoff's table
     lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
