@@ -2,7 +2,6 @@
 
 **Seen.** In the first cut of layout/ea.tcl, C1 (W=L=45) and C2 and C3 (W=L=31) came out of
 `magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1` as 30 x 30 um, with no message from Magic.
-LVS of signoff/ea.toml named the size difference.
 
 **Cause.** The kit's generator clamps w and l to its default maxima of 30 um.
 
