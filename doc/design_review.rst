@@ -207,6 +207,6 @@ minor (a measurement reads wrong), risk (least margin).
        236.6 mV on the schematic.
 
 The corner crossings (ss at 105 C, ff at -40 C, ff at 1.6 V, passives against transistors) ran
-once for each block bench and for step and vout outside CI (``make crossings``,
-doc/crossings.md); all met. Not run: the recorded load sweep of row 3 and the model, which stands
-in signoff/pending.
+once for each block bench and for step, vout, wake and loop (sixteen loads) outside CI, with the
+drawn blocks extracted (``make crossings``, doc/crossings.md); every row they feed was met. Not
+run: the model, which stands in signoff/pending.
