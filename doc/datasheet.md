@@ -65,13 +65,15 @@ The sac moves its tail into the ea near 200 uA of load, not near 100 uA. Moving 
 
 ![Load step at tt](plots/step_tt.png)
 
-Load step from zero to 5 mA and back at tt (`make sim`, bench step, schematic). On the rising
-edge VOUT falls 175 mV, the droop boost pulls the pass gate down, and VOUT rises about 80 mV over
-1.2 V for about 0.2 us before the loop settles it.
+Load step from zero to 5 mA and back at tt (`make sim`, bench step, ea, sac and follower
+extracted). On the rising edge VOUT falls 194 mV, the droop boost pulls the pass gate down, and
+VOUT rises about 50 mV over its level before the step for about 0.1 us before the loop settles it.
 
 ![Loop gain at tt](plots/loop_tt.png)
 
-Loop gain at VFB at 0, 0.2 and 5 mA, tt, nominal devices (`make sim`, bench loop, schematic). At
+Loop gain at VFB at 0, 0.2 and 5 mA, tt, nominal devices (`make sim`, bench loop, ea, sac and
+follower extracted). The unity-gain frequency is 40 kHz at zero load, 0.92 MHz at 200 uA and
+1.36 MHz at 5 mA, with 69.2, 77.9 and 89.2 deg of phase margin. At
 low loads the gain starts at -180 deg: the sac's inner loop puts a right-half-plane pole in the
 open loop, and the closed loop is stable (doc/notes/loop_inner_positive.md).
 
@@ -82,7 +84,9 @@ of about 4 pF from GATE to VOUT. One unit of the array is a 1:100 sense device; 
 control pair (sac) compares its current, as a voltage on a res_high_po resistor, with a quarter of
 VOUT and moves its 1 uA tail from an output follower, which holds the output pole up at light
 load, into the ea's auxiliary tail (up to 4 uA) as the load grows, half-way near 200 uA. A beta-multiplier bias
-with start-up serves every block and turns off with EN.
+with start-up serves every block and turns off with EN. A 1 pF capacitor across the top unit of
+the feedback divider cancels the pole of the divider with the amplifier's input capacitance, which
+otherwise cut the gain margin to 6 dB between 200 and 500 uA (doc/notes/gain_margin.md).
 
 A droop boost in the ea answers fast load steps before the sac moves: a 3.9 pF capacitor couples
 VOUT into a weak-inversion PMOS mirror biased from VIN, whose current grows e-fold per 35 mV of
