@@ -103,6 +103,7 @@ def ramp_fast():
     vout = np.real(measure.trace(traces, "v(vout)"))
     final = measure.window_average(time, vout, time[-1] - 10e-6, time[-1])
     report("vout_final_v", final)
+    require_started(final, "the end of the run")
     report("peak_v", vout.max())
     report("overshoot_mv", max(0.0, vout.max() - VOUT_NOMINAL), 1e3)
 

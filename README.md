@@ -2,7 +2,7 @@
 
 Guest-rail is a capless low-dropout regulator for the power domain of a sleeping processor or accelerator on SKY130. It gives 1.2 V at 0 to 5 mA from a 1.60 to 1.98 V input over -40 to 105 C, with 200 pF of cap_mim_m3_1 inside as its only output capacitor. Its main figure is the zero-load quiescent current, 30 uA at most with 12 uA as the stretch goal.
 
-The regulator uses load-sensing self-compensation. One unit of the 101-unit PMOS pass array is a 1:100 sense device. Its current, turned into a voltage on a res_high_po resistor, is compared with a quarter of VOUT by the sensing-and-control pair (sac). Below about 100 uA of load the sac moves its 1 uA tail out of the error amplifier's auxiliary tail and into an output follower, so the unity-gain frequency falls away from the output pole while the follower holds the output pole up.
+The regulator uses load-sensing self-compensation. One unit of the 101-unit PMOS pass array is a 1:100 sense device. Its current, turned into a voltage on a res_high_po resistor, is compared with a quarter of VOUT by the sensing-and-control pair (sac). At light load the sac moves its 1 uA tail out of the error amplifier's auxiliary tail and into an output follower, so the unity-gain frequency falls away from the output pole while the follower holds the output pole up. The hand-over is half done near 194 uA at tt (sac bench, extracted ea, sac and follower), not near the 100 uA that the specification names, because a lower threshold cost up to 20 deg of phase margin (doc/notes/sac_threshold.md).
 
 ```
           EN          VREF                              VIN
@@ -85,7 +85,7 @@ make test    # netlists, pytest, signoff run on each configuration in signoff/, 
 
 ## Open items
 
-signoff/pending lists every figure not met yet and every part not built yet, with its reason; `make test` prints it after the sign-off run. Today it holds the Python model (model_pm_agreement and the noise figure), the area figure and the divider-tap fault. Three stretch rows of the project's own miss their 10 % band and gate nothing: the VOUT excursion on a 1 us supply step, the overshoot on a 10 us supply ramp, and the overshoot on a 5 to 0 mA release (doc/design_review.rst, L5).
+signoff/pending lists every figure not met yet and every part not built yet, with its reason; `make test` prints it after the sign-off run. Today it holds the Python model (model_pm_agreement and the noise figure), the area figure and the divider-tap fault. It also lists three stretch rows of the project's own that miss their 10 % band and gate nothing: the VOUT excursion on a 1 us supply step, the overshoot on a 10 us supply ramp, and the overshoot on a 5 to 0 mA release (doc/design_review.rst, L5).
 
 The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/bias_no_startup.patch leaves out the bias start-up device and must fail supply_start, and tests/faults/follower_missing_via.patch leaves out a via at the drain of the follower diode M20 and must fail the follower's LVS.
 

@@ -17,14 +17,11 @@ cap_mim_m3_1 W=L=22, about 1 pF, top plate on VFB). R1 times C1 is close to the 
 of the lower three units with the VFB capacitance, so the divider ratio stays near 3/4 up to
 tens of MHz. An ideal capacitor of 0.7, 1.5 and 3 pF gave 14.6, 13.4 and 12.6 dB of worst gain
 margin at ff_hot, so 1 pF sits where gain margin and phase margin are both high. With the MIM
-capacitor, nominal devices, sixteen loads (`signoff sim ... loop --samples 0`):
+capacitor, nominal devices, sixteen loads (`signoff sim ... loop --samples 0`, schematic), the least
+phase margin was 70.1 deg at tt, 71.2 deg at ss_cold and 69.7 deg at ff_hot, each at zero load.
+The gain margin of these runs was not collected; the ideal 1 pF in the scratch copy gave 14.0 dB
+least at ff_hot (500 uA).
 
-| Corner | Least phase margin | Least gain margin (scratch, ideal 1 pF) |
-|---|---|---|
-| tt | 70.1 deg at 0 uA | |
-| ss_cold | 71.2 deg at 0 uA | |
-| ff_hot | 69.7 deg at 0 uA | 14.0 dB at 500 uA |
-
-step, psrr, iq and wake at the three corners moved by less than 1 % (undershoot 175.3 mV at tt,
+step, psrr, iq and wake at the three corners (schematic) moved by less than 1 % (undershoot 175.3 mV at tt,
 psrr 23.75 dB at ss_cold, iq 11.63 uA at tt). The whole-run figures with mismatch are in the
 design review (L2, L3). No further attempt was needed.
