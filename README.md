@@ -81,7 +81,7 @@ make sim     # step and loop benches at tt, writing doc/plots/step_tt.png and do
 make test    # netlists, pytest, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. In a fresh clone with an empty HOME on an 8-core machine, CI took 8 min 7 s of wall time (49 CPU-minutes), of which `make test` took 487 s including the Python packages and the three layouts; the rows of guest_rail took 394 s of it, most of them the 1,120 loop runs of the three margin rows. guest_rail ended SIGNOFF OPEN, and ea, sac and follower SIGNOFF PASS. `make crossings` runs the corner crossings outside CI (doc/crossings.md).
+`bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. In a fresh clone with an empty HOME on an 8-core machine, CI took 6 min 46 s of wall time (41 CPU-minutes), of which `make test` took 406 s including the Python packages and the three layouts; the rows of guest_rail took 319 s of it, most of them the 1,120 loop runs of the three margin rows. guest_rail ended SIGNOFF OPEN, and ea, sac and follower SIGNOFF PASS. `make crossings` runs the corner crossings outside CI (doc/crossings.md).
 
 ## Open items
 
