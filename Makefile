@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(shell cut -d: -f1 xschem/cells.txt)
 
-.PHONY: all venv generate netlist layout layout-plots pytest signoff sim crossings test table clean
+.PHONY: all venv generate netlist layout layout-plots pytest signoff sim model crossings test table clean
 
 all: netlist
 
@@ -53,6 +53,11 @@ sim: venv netlist layout
 	signoff sim signoff/guest_rail.toml step --corner tt
 	signoff sim signoff/guest_rail.toml loop --corner tt --samples 0 --at iload=0,0.0002,0.005
 	$(PYTHON) scripts/plot.py
+
+# Model against transistors at the typical corner, with its plots
+model: venv netlist layout
+	signoff sim signoff/guest_rail.toml model --corner tt
+	$(PYTHON) scripts/plot_model.py
 
 # Corner crossings outside CI (results in doc/crossings.md)
 crossings: venv netlist layout
