@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(shell cut -d: -f1 xschem/cells.txt)
 
-.PHONY: all venv generate netlist layout layout-plots pytest signoff sim model crossings test table clean
+.PHONY: all venv generate netlist layout layout-plots pytest signoff sim model plots crossings test table clean
 
 all: netlist
 
@@ -58,6 +58,16 @@ sim: venv netlist layout
 model: venv netlist layout
 	signoff sim signoff/guest_rail.toml model --corner tt
 	$(PYTHON) scripts/plot_model.py
+
+# Datasheet curves: supply rejection, quiescent current against temperature, wake-up
+# The zero-load point misses psrr_100k, a row stated at 5 mA, so its exit status is ignored here;
+# the plot script fails when that run left no raw file.
+plots: venv netlist layout
+	signoff sim signoff/guest_rail.toml psrr --corner tt
+	-signoff sim signoff/guest_rail.toml psrr --corner tt --at iload=0 --out build/signoff/guest_rail.sim.psrr_zero
+	signoff sim signoff/guest_rail.toml iq --corner tt --at temp=-40,0,27,70,105
+	signoff sim signoff/guest_rail.toml wake --corner tt,ss_cold,ff_hot
+	$(PYTHON) scripts/plot_datasheet.py
 
 # Corner crossings outside CI (results in doc/crossings.md)
 crossings: venv netlist layout

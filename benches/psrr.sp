@@ -1,5 +1,6 @@
-Guest-rail supply rejection at 5 mA
+Guest-rail supply rejection
 .include ../spice/guest_rail.spice
+.param iload=5m
 
 * Supply with a small signal, reference and enable
 Vsup vsup 0 dc {vdd} ac 1
@@ -10,7 +11,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 xdut vin 0 vout en vref vfb vfb aux aux fol fol guest_rail_core
-Iload vout 0 5m
+Iload vout 0 {iload}
 
 * Seed the beta multiplier away from its zero-current state
 .nodeset v(xdut.vbn)=0.56 v(xdut.vbp)={vdd-1.06}

@@ -13,8 +13,8 @@ xdut vin 0 vout en vref guest_rail
 Rload vout 0 1.2k
 
 .control
-save v(vout) i(vsup)
+save v(vout) v(en) i(vsup)
 tran 10n 40u
-write wake.raw v(vout) i(vsup)
+write wake.raw v(vout) v(en) i(vsup)
 .endc
 .end
