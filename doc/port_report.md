@@ -30,7 +30,7 @@ Section, figure and table numbers in the second column refer to the paper above.
 | Settling | Not given. The paper has no enable and no load transient. | Wake-up from EN to within 2 % at 1 mA in 2.19 us at tt and 4.07 us worst (ss_cold). Ringing 1 us after the 5 to 0 mA release is 0.40 % worst (ff_hot, 20 uA probe). | Whole run, benches wake and step, extracted core | The specification's wake-up row, because the domain goes in and out of sleep. |
 | Line and load regulation | Not given | From 1.6 to 1.98 V, VOUT rises 3.9 to 4.9 mV at zero load and 2.4 to 2.9 mV at 5 mA. From 0 to 5 mA it falls 9.9 mV at tt with nominal devices, and 2.8 to 19.0 mV over every corner, supply end and sample. | Whole run, bench vout, read from the VOUT values that the bench prints at both supply ends with the same mismatch seed, extracted core. The model gives 11.2 mV/V at zero load and 6.4 mV/V at 5 mA for the line, and 9.9 mV for the load (tt, whole run, bench model). | The specification bounds both only through the 3 % output error. |
 | Supply rejection | Not given | 23.3 dB worst at 100 kHz and 5 mA (ss_cold), and 41.7 dB worst at 1 kHz | Whole run, bench psrr, extracted core | A specification row. |
-| Output noise | Not given | 53.8 uVrms at tt and 54.3 uVrms worst (ff_hot) from 100 Hz to 100 kHz at 5 mA, nine tenths of it the ea's flicker noise | Whole run, bench model: each block's .noise carried to VOUT by the model, extracted core | A stretch row of the specification. |
+| Output noise | Not given | 53.8 uVrms at tt and 54.3 uVrms worst (ff_hot) from 100 Hz to 100 kHz at 5 mA, most of it the ea's flicker noise | Whole run, bench model: each block's .noise carried to VOUT by the model, extracted core | A stretch row of the specification. |
 | Disabled current at 105 C | Not given. The paper has no enable and states no temperature. | 0.037 uA with tt devices and 0.24 uA worst (ff devices, 1.98 V) | Whole run, bench off, extracted core | Reported by the specification. Leakage at 105 C is also why the array uses L=0.18 (load range row). |
 | Area | Not given beyond the die picture (Section 3, Figure 9) | 0.145 mm2, of which the output capacitor bank is 0.126 mm2 | Whole run, bench area: drawn boxes of ea, sac and follower and device outlines of the schematic parts | The MIM output capacitor dominates (output capacitor row). |
 | Corners, temperature and mismatch | None. Figure 7 is at V_CC = 1.20 V, and no temperature, process corner, supply range or mismatch is stated (Section 3). | tt, ss_cold and ff_hot with resistors and capacitors skewed with the devices, -40 to 105 C, 10 mismatch samples at every loop load and 20 at each supply end of vout, and five corner crossings outside CI | Whole run, and `make crossings` for the crossings, extracted core | The specification's range and its sign-off rules. |
