@@ -4,12 +4,12 @@ Guest-rail design review
 The plan of Guest-rail (revision 2) was reviewed before design work by readers who had no part
 in it, working concrete cases by hand; a second reading of the plan and the specification added
 case S1. The project added P1 and P2 while building. A review of the first landing, run on its
-schematic, added L1 to L5. For each case: what fails, how bad it is, what was done, and the run
+schematic, added L1 to L5, and the characterization of its operating limits added L6. For each case: what fails, how bad it is, what was done, and the run
 that covers it, with its result.
 
 Rows 1 to 13, S1, P1 and P2 give the figures of the whole ``signoff run
 signoff/guest_rail.toml`` of the first landing, on the schematic netlists of the seven leaf cells,
-unless a line says otherwise. Rows L1 to L5 give the figures of the whole run after the
+unless a line says otherwise. Rows L1 to L6 give the figures of the whole run after the
 feed-forward capacitor went into the divider and ea, sac and follower were drawn: those three
 blocks are simulated from their extracted layouts (capacitance only), while bias, pass_array,
 fb_divider and cout_bank stay schematic with estimated wire loads. Both runs cover the corners tt
@@ -205,6 +205,18 @@ minor (a measurement reads wrong), risk (least margin).
        324.8 mV at ff_hot (13.3 mV at ss_cold); release_overshoot 138.0 mV worst (ff_hot). All
        three miss their stretch limits; the extracted core raised the first two from 274.8 and
        236.6 mV on the schematic.
+   * - L6
+     - A full load step soon after EN undershoots more than the same step 30 us after EN, where
+       the undershoot_wake row takes it: 251.5 mV at 15 us and 270.8 mV at 20 us (tt), 251.6 mV
+       at 35 us (ss_cold). The droop boost's detector node has not yet returned from wake-up.
+       Found while characterizing the operating limits.
+     - reported
+     - No fix. The datasheet's operating limits give the undershoot against the delay after EN
+       and ask for full load no earlier than 25 us after EN at tt and ff_hot and 40 us at
+       ss_cold.
+     - A copy of the step_wake bench with the delay as a parameter, at 10 to 45 us, 5 us apart,
+       at the three corners (``signoff sim`` on a scratch configuration, extracted core; not a
+       project bench). undershoot_wake at 30 us: 245.85 mV worst (ss_cold).
 
 The corner crossings (ss at 105 C, ff at -40 C, ff at 1.6 V, passives against transistors) ran
 once for each block bench and for step, vout, wake and loop (sixteen loads) outside CI, with the

@@ -124,16 +124,8 @@ def block_network(points, wires):
     """Stamp every device of every block, the estimated wires and the bench's source resistances."""
     network = Network()
     for point in points:
-        ports = point.instance.port_nets()
-        prefix = point.instance.name
-
-        def net(node):
-            if node in ports:
-                return "0" if ports[node] == "vss" else ports[node]
-            return f"{prefix}.{node}"
-
         for where, kind, nodes, model, params, op in point.elements:
-            mapped = [net(node) for node in nodes]
+            mapped = [point.net(node) for node in nodes]
             if kind == "mos":
                 network.mos(where, mapped, op, model)
             elif kind == "poly":
@@ -310,14 +302,7 @@ def output_sigma(network, points, coefficients):
     network.sources.pop()
     by_cell = {}
     for point in points:
-        ports = point.instance.port_nets()
-        prefix = point.instance.name
-
-        def net(node):
-            if node in ports:
-                return "0" if ports[node] == "vss" else ports[node]
-            return f"{prefix}.{node}"
-
+        net = point.net
         total = 0.0
         for where, kind, nodes, model, params, op in point.elements:
             mult = float(params.get("mult", 1) or 1)

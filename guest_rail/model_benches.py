@@ -154,6 +154,13 @@ class BlockPoint:
     instance: Instance
     elements: list
 
+    def net(self, node):
+        """Regulator net of a port, ground for VSS, or the block's own name for an inner node."""
+        ports = self.instance.port_nets()
+        if node in ports:
+            return "0" if ports[node] in GROUND else ports[node]
+        return f"{self.instance.name}.{node}"
+
 
 def forced_bench(instance, volts, prefix):
     """Lines of a bench with every port of the block held at its regulator DC voltage."""
