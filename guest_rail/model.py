@@ -255,7 +255,8 @@ def divider_estimate(point):
     r_rest = sum(op["rhead"] + op["rbody"] for op in rest)
     parallel = r_top * r_rest / (r_top + r_rest)
     return {"zero_hz": 1 / (2 * np.pi * r_top * feed) if feed else float("inf"),
-            "pole_hz": 1 / (2 * np.pi * parallel * feed) if feed else float("inf")}
+            "pole_hz": 1 / (2 * np.pi * parallel * feed) if feed else float("inf"),
+            "tap_resistance": parallel}
 
 
 def estimates(points, c_out, beta):
@@ -351,6 +352,24 @@ def output_noise(simulator, network, instances, volts):
                                                for net, density in ports.items()))
     network.sources.pop()
     return frequencies, densities
+
+
+def check_divider_noise(frequencies, densities, points, beta):
+    """Fail unless the divider's poly resistors make their thermal noise.
+
+    Within the loop's bandwidth the tap's noise reaches VOUT as sqrt(4 k T R_tap) / beta, R_tap
+    the two halves of the divider in parallel. A resistor model that drops its noise would
+    otherwise pass unnoticed as a quiet output.
+    """
+    divider = next(point for point in points if point.instance.cell == "fb_divider")
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    expected = np.sqrt(4 * 1.380649e-23 * kelvin * divider_estimate(divider)["tap_resistance"]) / beta
+    found = float(np.interp(1e3, frequencies, densities["fb_divider"]))
+    print(f"model: divider noise at VOUT, 1 kHz: {found * 1e9:.1f} nV/rtHz from .noise, "
+          f"{expected * 1e9:.1f} nV/rtHz from 4kTR")
+    if not 0.5 < found / expected < 2.0:
+        raise MeasureError(f"the divider's noise at VOUT is {found * 1e9:.1f} nV/rtHz against "
+                           f"{expected * 1e9:.1f} nV/rtHz from its resistance, so its poly resistors are not noisy")
 
 
 def rms(frequencies, density):
@@ -462,7 +481,7 @@ def figures(simulator, instances, wires, cells, blocks, bias, divider, vdd, corn
             report("offset_systematic_5ma_mv", offset, 1e3)
             report("line_regulation_5ma_mv_per_v", abs(supply["vout"][0] / supply["vin"][0]), 1e3)
             report("psrr_100k_db", -20 * np.log10(abs(supply["vout"][1] / supply["vin"][1])))
-            noise_point = (network, volts)
+            noise_point = (network, volts, points)
 
     # DC figures over the loads
     loads = np.array(LOADS)
@@ -479,8 +498,9 @@ def figures(simulator, instances, wires, cells, blocks, bias, divider, vdd, corn
     report("vout_error_pct", (abs(chain_vout[worst] - VOUT_NOMINAL) + 3 * sigma) / VOUT_NOMINAL, 100)
 
     # Noise at 5 mA
-    network, volts = noise_point
+    network, volts, points = noise_point
     frequencies, densities = output_noise(simulator, network, instances, volts)
+    check_divider_noise(frequencies, densities, points, beta)
     total = np.sqrt(sum(density ** 2 for density in densities.values()))
     for cell, density in sorted(densities.items()):
         report(f"noise_{cell}_uvrms", rms(frequencies, density), 1e6)

@@ -62,3 +62,19 @@ undershoot_hot (212.8 and 206.5 mV), which the table leaves out.
 
 Not run at the crossings: the iq, psrr, ramp, ramp_fast, line, off, sac and step_wake benches,
 which run only at the three locked corners in CI.
+
+## Model
+
+The model bench (`scripts/crossings.sh model`) ran once at each of the five crossings on
+2026-12-25, after the other benches above, with the same netlists. It simulates its blocks and the
+loop bench at the six locked loads itself, so each line compares the model with the transistors
+at that crossing. Every row it feeds was met, and the divider's noise check passed where it was in
+place (ff at 1.6 V: 65.7 against 60.2 nV per root hertz from 4kTR). Nothing needed mending.
+
+| Crossing | pm_error_deg | noise_uvrms | model vout_error_pct |
+|---|---|---|---|
+| ss, 1.6 V, 105 C, RC high | 0.324 | 58.07 | 2.182 |
+| ff, 1.98 V, -40 C, RC low | 0.164 | 49.90 | 1.958 |
+| ff, 1.6 V, 105 C, RC low | 0.237 | 54.31 | 2.171 |
+| ss, 1.6 V, -40 C, RC low | 0.143 | 49.35 | 1.837 |
+| ff, 1.98 V, 105 C, RC high | 0.314 | 58.56 | 2.656 |
