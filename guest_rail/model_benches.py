@@ -1,6 +1,5 @@
 """Guest-rail block benches for the model"""
 
-import os
 import re
 import subprocess
 from dataclasses import dataclass, field
