@@ -200,7 +200,11 @@ minor (a measurement reads wrong), risk (least margin).
        release overshoot.
      - reported
      - Benches line and ramp_fast with stretch rows, and release_overshoot on the step bench,
-       each at most 120 mV (10 % of 1.2 V). No fix yet.
+       each at most 120 mV (10 % of 1.2 V). Eight attempts (doc/notes/fast_transients.md): the
+       droop boost reads a rising VIN as a falling VOUT; a replica detector, a rise pull-up and
+       a cascoded M8 in the ea meet the first two rows on the schematic ea (109.9 and 16.2 mV)
+       and wait for the ea to be redrawn. The release overshoot needs more follower current than
+       the 12 uA stretch figure leaves.
      - line_transient 327.6 mV worst (ss_cold, zero load; 323.9 mV at tt); fast_ramp_overshoot
        324.8 mV at ff_hot (13.3 mV at ss_cold); release_overshoot 138.0 mV worst (ff_hot). All
        three miss their stretch limits; the extracted core raised the first two from 274.8 and

@@ -92,7 +92,7 @@ guest_rail/model.py is the regulator's small-signal nodal model, (G + sC) v = i,
 
 ## Open items
 
-signoff/pending holds only the three stretch rows of the project's own that miss their 10 % band and gate nothing: the VOUT excursion on a 1 us supply step, the overshoot on a 10 us supply ramp, and the overshoot on a 5 to 0 mA release (doc/design_review.rst, L5). Each has three recorded attempts in doc/notes/fast_transients.md with its best figure. Every row of the specification is built and met.
+signoff/pending holds only the three stretch rows of the project's own that miss their 10 % band and gate nothing: the VOUT excursion on a 1 us supply step, the overshoot on a 10 us supply ramp, and the overshoot on a 5 to 0 mA release (doc/design_review.rst, L5). Eight attempts are recorded in doc/notes/fast_transients.md. The main cause of the first two is the droop boost, which reads a rising VIN as a falling VOUT; attempt 5 cancels that with a replica detector and adds a rise pull-up and a cascoded M8, and meets both rows with the ea as a schematic (109.9 and 16.2 mV) while keeping every binding row and 11.95 uA. It is not yet in the design, because the ea is drawn and must be redrawn and extracted with it. The release overshoot is out of reach within the 12 uA stretch figure (best 120.4 mV at 11.54 uA). Every row of the specification is built and met.
 
 The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/bias_no_startup.patch leaves out the bias start-up device and must fail supply_start; tests/faults/divider_tap.patch moves the divider's tap one unit down and must fail both vout_typical and the model's own output-error row, model_vout_error; tests/faults/follower_missing_via.patch leaves out a via at the drain of the follower diode M20 and must fail the follower's LVS. The last run caught all four.
 

@@ -319,5 +319,7 @@ than the GDS box (3762.4 um2) in the follower's own sign-off run.
 Three stretch rows of the project's own miss their 120 mV band and gate nothing: the VOUT
 excursion on a 1 us supply step (327.6 mV, ss_cold, zero load), the overshoot on a 10 us supply
 ramp (324.8 mV, ff_hot) and the overshoot on a 5 to 0 mA release (138.0 mV, ff_hot), all run,
-extracted core. The attempts at them are recorded in doc/notes/fast_transients.md. Load steps
-soon after EN are characterized above but bound by a row only at 30 us.
+extracted core. doc/notes/fast_transients.md records eight attempts. A change to the ea meets the
+first two with the ea simulated as a schematic (109.9 and 16.2 mV) but is not yet drawn, so the
+figures above are those of the design as built. Load steps soon after EN are characterized above
+but bound by a row only at 30 us.
