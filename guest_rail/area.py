@@ -9,6 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from guest_rail import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 
 DRAWN_BLOCKS = ("ea", "sac", "follower")
@@ -56,7 +58,6 @@ ROUTING_FACTOR = {
     "cout_bank": 1.1,  # identical units, plates strapped in metal4 over the array
 }
 
-PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\S+)")
 
 
 class AreaError(RuntimeError):
@@ -84,27 +85,6 @@ def mim_area(width, length):
 
 # Schematic netlists
 
-def netlist_lines(path, cell):
-    """Device lines of one leaf netlist, continuation lines joined."""
-    path = Path(path)
-    if not path.is_file():
-        raise AreaError(f"netlist {path} is missing (make netlist writes it)")
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise AreaError(f"netlist {path} begins with a continuation line")
-            lines[-1] += " " + line[1:]
-            continue
-        lines.append(line)
-    if not any(line.lower().split()[:2] == [".subckt", cell.lower()] for line in lines):
-        raise AreaError(f"netlist {path} holds no .subckt {cell}")
-    return [line for line in lines if not line.startswith(".")]
-
-
 def number(parameters, key, instance, default=None):
     value = parameters.get(key.lower())
     if value is None:
@@ -125,21 +105,12 @@ def multiplier(parameters, instance):
     return m
 
 
-def device_area(line, path):
-    """Outline area of one netlist line in um2, zero for a wiring load."""
-    tokens = line.split()
-    instance = tokens[0]
-    positional = []
-    for token in tokens:
-        if "=" in token:
-            break
-        positional.append(token)
-    parameters = {key.lower(): value for key, value in PARAMETER.findall(line)}
-    letter = instance[0].upper()
-    model = positional[-1]
+def device_area(element, path):
+    """Outline area of one netlist element in um2, zero for a wiring load."""
+    instance, model, parameters = element.name.upper(), element.model, element.params
 
-    # Take plain R and C elements as wiring loads
-    if letter in "RC" and len(positional) == 4 and not model.startswith("sky130_fd_pr__"):
+    # Take plain R and C elements and metal resistors as wiring loads
+    if element.kind == "c" or (element.kind == "r" and not model.startswith("sky130_fd_pr__")):
         return 0.0
     if WIRING_MODEL.match(model):
         return 0.0
@@ -158,8 +129,17 @@ def device_area(line, path):
 
 def schematic_area(path, cell):
     """Device area of one leaf netlist, before the routing allowance."""
-    lines = netlist_lines(path, cell)
-    total = sum(device_area(line, path) for line in lines)
+    path = Path(path)
+    if not path.is_file():
+        raise AreaError(f"netlist {path} is missing (make netlist writes it)")
+    try:
+        cells = netlist.read(path)
+    except netlist.NetlistError as error:
+        raise AreaError(str(error)) from None
+    if cell.lower() not in cells:
+        raise AreaError(f"netlist {path} holds no .subckt {cell}")
+    found = cells[cell.lower()]
+    total = sum(device_area(element, path) for element in found.elements + found.instances)
     if total <= 0:
         raise AreaError(f"netlist {path} holds no device with an area")
     return total

@@ -17,6 +17,7 @@ import json
 import os
 import sys
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 # One thread a run: the sign-off runs corners side by side
@@ -185,12 +186,14 @@ def _finite(values):
     return values[np.abs(values) / (2 * np.pi) < POLE_LIMIT]
 
 
-def closed_loop(network, frequencies, currents):
-    """Node voltages with the loop closed (vfb joined to vfb_tap) for injected currents."""
+@contextmanager
+def closed_loop(network):
+    """The network with its loop closed: a zero-volt source joins vfb to vfb_tap meanwhile."""
     network.voltage_source("closed", "vfb", "vfb_tap")
-    nodes, _ = network.solve(frequencies, currents=currents)
-    network.sources.pop()
-    return nodes
+    try:
+        yield network
+    finally:
+        network.sources.pop()
 
 
 # Textbook estimates of each block
@@ -298,9 +301,8 @@ def output_sigma(network, points, coefficients):
     body and A_head / sqrt(W mult) for the heads. Each gives dVOUT through the network at DC;
     the terms add as variances. Returns (sigma, {cell: sigma of that block's devices}).
     """
-    network.voltage_source("closed", "vfb", "vfb_tap")
-    to_vout = {name: value[0] for name, value in network.transimpedance([1e-2], "vout").items()}
-    network.sources.pop()
+    with closed_loop(network):
+        to_vout = {name: value[0] for name, value in network.transimpedance([1e-2], "vout").items()}
     by_cell = {}
     for point in points:
         net = point.net
@@ -340,17 +342,16 @@ def output_noise(simulator, network, instances, volts):
     taken as uncorrelated. Integrated over the band it gives the rms output noise. The bench's
     own source resistances (VIN, VREF, EN) are left out: they are the user's.
     """
-    network.voltage_source("closed", "vfb", "vfb_tap")
     densities = {}
     frequencies = None
     for instance in instances:
         if instance.cell == "cout_bank":
             continue
         frequencies, ports = port_noise(simulator, f"noise_{instance.cell}", instance, volts, NOISE_BAND)
-        to_vout = network.transimpedance(frequencies, "vout")
+        with closed_loop(network):
+            to_vout = network.transimpedance(frequencies, "vout")
         densities[instance.cell] = np.sqrt(sum(np.abs(to_vout[net]) ** 2 * density ** 2
                                                for net, density in ports.items()))
-    network.sources.pop()
     return frequencies, densities
 
 
@@ -462,10 +463,9 @@ def figures(simulator, instances, wires, cells, blocks, bias, divider, vdd, corn
             report(f"gm_model_db_{label}", model["gm_db"])
 
         # DC: output impedance, supply gain and mismatch
-        network.voltage_source("closed", "vfb", "vfb_tap")
-        held = network.solve([1e-2, 100e3], currents={"vout": 1.0})[0]
-        supply = network.solve([1e-2, 100e3], currents={"vin": 1.0 / SUPPLY_RESISTANCE})[0]
-        network.sources.pop()
+        with closed_loop(network):
+            held = network.solve([1e-2, 100e3], currents={"vout": 1.0})[0]
+            supply = network.solve([1e-2, 100e3], currents={"vin": 1.0 / SUPPLY_RESISTANCE})[0]
         impedance.append(abs(held["vout"][0]))
         sigma, by_cell = output_sigma(network, points, coefficients)
         sigmas.append((sigma, by_cell))

@@ -13,24 +13,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from guest_rail import measure, post  # noqa: E402
+from guest_rail.measure import MeasureError  # noqa: E402
+from guest_rail.model_benches import spice_number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 IQ_TEMPERATURES = (-40.0, 27.0, 105.0)
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def fail(message):
     raise SystemExit(f"plot_datasheet: {message}; run 'make plots' first")
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip().lower())
-    if not match:
-        fail(f"{text} in a run deck is not a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def runs(bench, out=None):
@@ -64,7 +58,10 @@ def deck_param(run, name):
     values = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)", (run / "run.sp").read_text(), re.MULTILINE | re.IGNORECASE)
     if not values:
         fail(f"{run.relative_to(ROOT)}/run.sp sets no {name}")
-    return spice_number(values[-1])
+    try:
+        return spice_number(values[-1])
+    except MeasureError:
+        fail(f"{values[-1]} in a run deck is not a number")
 
 
 def psrr_load(run, settings):

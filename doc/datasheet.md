@@ -74,7 +74,8 @@ the six loads, so the two sit side by side in every whole run. The DC chain land
 of the whole regulator's operating point on every regulator net at every load and corner (printed
 in the model's log).
 
-Phase margin and unity-gain frequency, transistors against model (run, model, nominal devices):
+Phase margin and unity-gain frequency, transistors against model (run, bench model, extracted
+core, nominal devices):
 
 | Load | tt | ss_cold | ff_hot | UGF at tt |
 |---|---|---|---|---|
@@ -92,7 +93,7 @@ From 1 mA the sac has moved its whole tail and every pole lies in the left half 
 (tt). Beside the network the model prints the textbook estimates, UGF = beta B gm1 / (2 pi Cc) and
 p2 = (gm_p + g_out) Cc / (2 pi C_out (Cc + C_G)), whose terms come from the same benches.
 
-DC figures of the model (run, model, nominal devices unless stated):
+DC figures of the model (run, bench model, extracted core, nominal devices unless stated):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -116,7 +117,7 @@ its small-signal output resistance over the six loads (load_regulation_mv, 16.0 
 overstates the fall because the output resistance changes fastest below 50 uA, where the loads
 are far apart. The model's supply rejection at 100 kHz is within 0.4 dB of the psrr bench at every corner.
 
-Output noise at 5 mA, 100 Hz to 100 kHz (run, model): each block's short-circuit noise current at
+Output noise at 5 mA, 100 Hz to 100 kHz (run, bench model, extracted core): each block's short-circuit noise current at
 each port, from its own .noise run with the ports held, is carried to VOUT through the closed loop
 and the ports are taken as uncorrelated. The bench's own source resistances (10 kOhm on VREF,
 0.5 Ohm on VIN, 1 kOhm on EN) are left out, because they are yours.
