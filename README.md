@@ -84,7 +84,7 @@ make plots   # supply rejection, quiescent current against temperature and wake-
 make test    # netlists, pytest, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. In a fresh clone with an empty HOME on an 8-core machine, CI took 9 min 12 s of wall time (53 CPU-minutes), of which `make test` took 552 s including the Python packages and the three layouts; the rows of guest_rail took 453 s of it, the longest single run being the model at ss_cold (348 s, six loads in series, each beside its own transistor loop run), and the three faults 40 s. guest_rail, ea, sac and follower ended SIGNOFF PASS. `make crossings` runs the corner crossings outside CI (doc/crossings.md).
+`bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. In a fresh clone with an empty HOME on an 8-core machine, CI took 8 min 40 s of wall time, of which `make test` took 520 s including the Python packages and the three layouts; the rows of guest_rail took 432 s of it, the longest single run being the model at ss_cold (318 s, six loads in series, each beside its own transistor loop run), and the three faults 25 s. guest_rail, ea, sac and follower ended SIGNOFF PASS. `make crossings` runs the corner crossings outside CI (doc/crossings.md).
 
 ## Model
 
