@@ -1,5 +1,6 @@
-Guest-rail load step from zero to 5 mA 30 us after enable
+Guest-rail load step from zero to 5 mA soon after enable
 .include ../spice/guest_rail.spice
+.param delay=30u
 
 * Supply, reference and enable
 Vsup vsup 0 {vdd}
@@ -11,13 +12,12 @@ Ren en_src en 1k
 
 xdut vin 0 vout en vref guest_rail
 
-* Load with a 1 us edge 30 us after EN rises, while the droop boost's detector node is still
-* falling back from where wake-up pushed it
-Iload vout 0 pwl(0 0 35u 0 36u 5m)
+* Load with a 1 us edge, delay after EN rises, while the wake-up may still be settling
+Iload vout 0 pwl(0 0 {5u+delay} 0 {6u+delay} 5m)
 
 .control
 save v(vout) i(vsup)
-tran 10n 50u
+tran 10n 65u
 write step_wake.raw v(vout) i(vsup)
 .endc
 .end

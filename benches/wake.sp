@@ -1,5 +1,6 @@
-Guest-rail wake-up from enable at 1 mA
+Guest-rail wake-up from enable
 .include ../spice/guest_rail.spice
+.param iload=1m
 
 * Supply, reference and enable
 Vsup vsup 0 {vdd}
@@ -10,7 +11,9 @@ Ven en_src 0 pwl(0 0 5u 0 5.01u {vdd})
 Ren en_src en 1k
 
 xdut vin 0 vout en vref guest_rail
-Rload vout 0 1.2k
+
+* Load as a conductance that draws iload at 1.2 V, 1.2 kOhm by default
+Gload vout 0 vout 0 {iload/1.2}
 
 .control
 save v(vout) v(en) i(vsup)

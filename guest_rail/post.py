@@ -17,9 +17,11 @@ EN_RISE = 5e-6
 STEP_RISE = 60e-6
 STEP_FALL = 80e-6
 STEP_PROBE = 82e-6
-WAKE_STEP_RISE = 35e-6  # step_wake: 30 us after EN rises at 5 us
+WAKE_STEP_DELAY = 30e-6  # step_wake: default delay from EN to the load step
 LINE_RISE = 120e-6
 LINE_FALL = 180e-6
+SUPPLY_FALL = 120e-6
+SUPPLY_FALL_EDGE = 5e-6
 
 
 def run_folder():
@@ -82,6 +84,7 @@ def wake():
     require_started(final, "the end of the run")
     report("wake_us", measure.settling_time(time, vout, EN_RISE, final, 0.02), 1e6)
     report("inrush_ma", supply[time >= EN_RISE].max(), 1e3)
+    report("overshoot_mv", max(0.0, vout[time >= EN_RISE].max() - final), 1e3)
 
 
 # Slow supply ramp with enable tied to the supply
@@ -124,6 +127,23 @@ def line():
     report("excursion_mv", max(rise, fall), 1e3)
 
 
+# Supply fall from 1.98 to 1.6 V in 5 us
+
+def line_fall():
+    traces = load("line_fall.raw")
+    time = axis(traces, "time")
+    vout = np.real(measure.trace(traces, "v(vout)"))
+    before = measure.window_average(time, vout, SUPPLY_FALL - 5e-6, SUPPLY_FALL)
+    report("vout_before_v", before)
+    require_started(before, "the supply fall")
+    settle = time[-1] - SUPPLY_FALL
+    low = measure.undershoot(time, vout, [SUPPLY_FALL], settle, before=5e-6)
+    high = measure.overshoot(time, vout, [SUPPLY_FALL], settle, before=5e-6)
+    report("low_mv", low, 1e3)
+    report("high_mv", high, 1e3)
+    report("excursion_mv", max(low, high), 1e3)
+
+
 # Load step and release
 
 def load_step(raw, rise, settle):
@@ -141,12 +161,16 @@ def load_step(raw, rise, settle):
 
 def step():
     time, vout = load_step("step.raw", STEP_RISE, 5e-6)
+
+    # Rise above the pre-step level while the load is still rising (one open-loop kick)
+    report("kick_mv", measure.overshoot(time, vout, [STEP_RISE], 1e-6, before=5e-6), 1e3)
     report("overshoot_mv", measure.overshoot(time, vout, [STEP_FALL], STEP_PROBE - STEP_FALL), 1e3)
     report("ringing_pct", measure.ringing(time, vout, STEP_PROBE, time[-1] - STEP_PROBE), 100)
 
 
 def step_wake():
-    load_step("step_wake.raw", WAKE_STEP_RISE, 1e-6)
+    delay = float(os.environ.get("SIGNOFF_DELAY", WAKE_STEP_DELAY))
+    load_step("step_wake.raw", EN_RISE + delay, 1e-6)
 
 
 # Loop gain by double injection
@@ -234,6 +258,7 @@ BENCHES = {
     "ramp": ramp,
     "ramp_fast": ramp_fast,
     "line": line,
+    "line_fall": line_fall,
     "step": step,
     "step_wake": step_wake,
     "loop": loop,
