@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(shell cut -d: -f1 xschem/cells.txt)
 
-.PHONY: all venv generate netlist layout layout-plots pytest signoff sim model plots crossings test table clean
+.PHONY: all venv generate netlist layout layout-plots pytest signoff sim model plots crossings mim-drawn test table clean
 
 all: netlist
 
@@ -72,6 +72,11 @@ plots: venv netlist layout
 # Corner crossings outside CI (results in doc/crossings.md)
 crossings: venv netlist layout
 	scripts/crossings.sh
+
+# Step soon after EN with the ea's capacitors at their drawn values, outside CI
+# (results in doc/notes/layout_mim_coupling.md)
+mim-drawn: venv netlist layout
+	scripts/mim_drawn.sh
 
 # Results table of the README from the last sign-off run
 table: venv

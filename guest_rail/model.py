@@ -17,6 +17,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -35,6 +36,7 @@ from .model_benches import (  # noqa: E402
 from .smallsignal import Network  # noqa: E402
 
 LOADS = (0.0, 50e-6, 100e-6, 200e-6, 1e-3, 5e-3)
+LOAD_WORKERS = 3
 VOUT_NOMINAL = 1.2
 LOOP_FREQUENCIES = np.logspace(-3, 8, 221)  # as the loop bench: 20 a decade, 1 mHz to 100 MHz
 NOISE_BAND = (100.0, 100e3)
@@ -428,17 +430,25 @@ def figures(simulator, instances, wires, cells, blocks, bias, divider, vdd, corn
     impedance = []
     sigmas = []
     noise_point = None
-    for k, load in enumerate(LOADS):
+
+    # Simulate the loads three at a time, since each load's runs are independent and single-threaded
+    def simulate(k):
         tag = f"{k}"
-        volts, currents, offset = operating_point(simulator, blocks, vdd, load, bias, divider, tag)
+        volts, currents, offset = operating_point(simulator, blocks, vdd, LOADS[k], bias, divider, tag)
         points, _ = read_points(simulator, f"model_op_{tag}", instances, volts, cells, free=("bias", "fb_divider"))
+        return volts, currents, offset, points, transistor_loop(simulator, LOADS[k], tag)
+
+    with ThreadPoolExecutor(max_workers=LOAD_WORKERS) as pool:
+        simulated = list(pool.map(simulate, range(len(LOADS))))
+
+    for k, load in enumerate(LOADS):
+        volts, currents, offset, points, (frequencies, gain, whole) = simulated[k]
         network = block_network(points, wires)
         c_out = sum(op["c"] for point in points if point.instance.cell == "cout_bank"
                     for _, kind, _, _, _, op in point.elements if kind in ("mim", "c"))
 
         # Loop: model against transistors
         model = measure.loop_margins(LOOP_FREQUENCIES, loop_gain(network))
-        frequencies, gain, whole = transistor_loop(simulator, load, tag)
         print(f"model: load {load * 1e6:g} uA: chain against the whole regulator's op: " + ", ".join(
             f"{net} {volts[net] * 1e3:.1f}/{whole[net] * 1e3:.1f} mV" for net in whole))
         transistor = measure.loop_margins(frequencies, gain)

@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -32,12 +33,14 @@ class Simulator:
         self.header = Path(header)
         self.cells = Path(cells)
         self.count = 0
+        self.counting = threading.Lock()
         for path in (self.header, self.cells):
             if not path.is_file():
                 raise MeasureError(f"{path} does not exist")
 
     def run(self, name, body, top=False):
-        self.count += 1
+        with self.counting:
+            self.count += 1
         deck = self.folder / f"{name}.sp"
         includes = [f".include {self.header}", f".include {self.cells}"]
         if top:

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# Corner crossings outside CI: each block bench, and the step, vout, wake and loop benches of the
-# regulator, once at ss 105 C (1.6 V), ff -40 C (1.98 V) and ff 1.6 V (105 C) with the passives of
-# the locked corner, and at ss -40 C with low passives and ff 105 C with high passives
+# Corner crossings outside CI: each block bench, and the step, vout, wake, loop, step_wake,
+# line_fall and en_toggle benches of the regulator, once at ss 105 C (1.6 V), ff -40 C (1.98 V)
+# and ff 1.6 V (105 C) with the passives of the locked corner, and at ss -40 C with low passives
+# and ff 105 C with high passives
 # (signoff/crossings/passives.toml). The loop runs at the sixteen loads of the margin rows with
 # nominal devices. Prints each bench's figures; doc/crossings.md records a run.
 # Usage: scripts/crossings.sh [BENCH...]
@@ -10,7 +11,7 @@ cd "$(dirname "$0")/.."
 main=signoff/guest_rail.toml
 passives=signoff/crossings/passives.toml
 benches=("$@")
-[ ${#benches[@]} -gt 0 ] || benches=(bias_block ea_block sac_block follower_block step vout wake loop)
+[ ${#benches[@]} -gt 0 ] || benches=(bias_block ea_block sac_block follower_block step vout wake loop step_wake line_fall en_toggle)
 loads=0,1e-5,2e-5,5e-5,1e-4,1.3e-4,1.6e-4,2e-4,2.5e-4,3e-4,4e-4,5e-4,7e-4,1e-3,2e-3,5e-3
 status=0
 for bench in "${benches[@]}"; do

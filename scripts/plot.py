@@ -42,8 +42,9 @@ def plot_step():
         axes.grid(alpha=0.3)
     whole.set_ylabel("VOUT (mV)")
     whole.set_title("0 to 5 mA at 60 us, back at 80 us, tt", fontsize=9)
-    edge.set_title("rising load edge (ea, sac, follower extracted)", fontsize=9)
-    figure.tight_layout()
+    edge.set_title("rising load edge", fontsize=9)
+    figure.suptitle("ea, sac and follower extracted", fontsize=8, y=0.02, va="bottom")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(PLOTS / "step_tt.png")
     plt.close(figure)
 

@@ -146,36 +146,30 @@ def plot_iq():
     save(figure, "iq_temperature.png")
 
 
-# Wake-up from EN at 1 mA, three corners
+# Wake-up from EN at 1 mA and at zero load, three corners
 def plot_wake():
     found = runs("wake")
-    figure, (enable, output) = plt.subplots(2, 1, figsize=(7, 3.2), dpi=100, sharex=True,
+    figure, (enable, output) = plt.subplots(2, 1, figsize=(7, 3.6), dpi=100, sharex=True,
                                             gridspec_kw={"height_ratios": [1, 2.5]})
     for corner in CORNERS:
-        run = found.get((corner, ()))
-        if run is None:
-            fail(f"wake has no run at {corner} with the corner's own settings")
-        traces = read(run, "wake.raw")
-        time = np.real(traces["time"])
-        vout = np.real(measure.trace(traces, "v(vout)"))
-
-        # Draw EN from its source when the run did not save the pin
-        if "v(en)" in traces:
-            en_time, en = time * 1e6, np.real(traces["v(en)"])
-        else:
-            vdd = deck_param(run, "vdd")
-            en_time = np.array([0.0, post.EN_RISE, post.EN_RISE + 10e-9, time[-1]]) * 1e6
-            en = np.array([0.0, 0.0, vdd, vdd])
-        line, = output.plot(time * 1e6, vout, linewidth=0.9, label=corner)
-        enable.plot(en_time, en, linewidth=0.9, color=line.get_color())
-    if "v(en)" not in traces:
-        print("plot_datasheet: note: wake.raw holds no v(en), so EN is drawn from its source")
+        colour = None
+        for settings, style, label in (((), "-", "1 mA"), ((("iload", "0.0"),), "--", "0 mA")):
+            run = found.get((corner, settings))
+            if run is None:
+                fail(f"wake has no run at {corner} with {dict(settings) or 'the corner settings'}")
+            traces = read(run, "wake.raw")
+            time = np.real(traces["time"])
+            vout = np.real(measure.trace(traces, "v(vout)"))
+            line, = output.plot(time * 1e6, vout, style, linewidth=0.9, color=colour, label=f"{corner}, {label}")
+            colour = line.get_color()
+            if not settings:
+                enable.plot(time * 1e6, np.real(measure.trace(traces, "v(en)")), linewidth=0.9, color=colour)
     enable.set_ylabel("EN (V)")
-    enable.set_title("Wake-up from EN, 1.2 kOhm load (ea, sac, follower extracted)", fontsize=9)
+    enable.set_title("Wake-up from EN at 1 mA (1.2 kOhm) and at zero load (ea, sac, follower extracted)", fontsize=9)
     output.set_ylabel("VOUT (V)")
     output.set_xlabel("time (us)")
     output.set_xlim(3, 15)
-    output.legend(fontsize=7, loc="lower right")
+    output.legend(fontsize=6, loc="lower right", ncol=3)
     for axes in (enable, output):
         axes.grid(alpha=0.3)
     save(figure, "wake.png")

@@ -79,9 +79,16 @@ Two commands do all the set-up and work on a fresh machine:
 
 ```
 make sim     # step and loop benches at tt, writing doc/plots/step_tt.png and doc/plots/loop_tt.png
-make model   # the model against the transistor loop at tt, writing doc/plots/model_*.png
-make plots   # supply rejection, quiescent current against temperature and wake-up curves
 make test    # netlists, pytest, signoff run on each configuration in signoff/, then signoff/pending
+```
+
+The other targets run longer characterization outside CI:
+
+```
+make model      # the model against the transistor loop at tt, writing doc/plots/model_*.png
+make plots      # supply rejection, quiescent current against temperature, wake-up curves
+make crossings  # the corner crossings (doc/crossings.md)
+make mim-drawn  # the steps soon after EN with the ea's MIMs at their drawn values
 ```
 
 `bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. In a fresh clone with an empty HOME on an 8-core machine, CI took 8 min 40 s of wall time, of which `make test` took 520 s including the Python packages and the three layouts; the rows of guest_rail took 432 s of it, the longest single run being the model at ss_cold (318 s, six loads in series, each beside its own transistor loop run), and the three faults 25 s. guest_rail, ea, sac and follower ended SIGNOFF PASS. `make crossings` runs the corner crossings outside CI (doc/crossings.md).
