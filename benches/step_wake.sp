@@ -15,9 +15,12 @@ xdut vin 0 vout en vref guest_rail
 * Load with a 1 us edge, delay after EN rises, while the wake-up may still be settling
 Iload vout 0 pwl(0 0 {5u+delay} 0 {6u+delay} 5m)
 
+* Stop 16 us after the step, so that early steps run short
+.tran 10n {delay+21u}
+
 .control
 save v(vout) i(vsup)
-tran 10n 65u
+run
 write step_wake.raw v(vout) i(vsup)
 .endc
 .end

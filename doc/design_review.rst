@@ -215,12 +215,104 @@ minor (a measurement reads wrong), risk (least margin).
        at 35 us (ss_cold). The droop boost's detector node has not yet returned from wake-up.
        Found while characterizing the operating limits.
      - reported
-     - No fix. The datasheet's operating limits give the undershoot against the delay after EN
-       and ask for full load no earlier than 25 us after EN at tt and ff_hot and 40 us at
-       ss_cold.
+     - No fix at first; the datasheet asked for full load no earlier than 25 us after EN (tt,
+       ff_hot) and 40 us (ss_cold). Mended with R1 below, whose row replaces undershoot_wake.
      - A copy of the step_wake bench with the delay as a parameter, at 10 to 45 us, 5 us apart,
        at the three corners (``signoff sim`` on a scratch configuration, extracted core; not a
        project bench). undershoot_wake at 30 us: 245.85 mV worst (ss_cold).
+
+Review of the drawn core
+------------------------
+
+A review of the drawn core, the model and the datasheet ran sleep-to-load cases on the
+extracted core and read the drawn ea. Its cases R1 to R5 and Y1 to Y4 are below, with the fix and
+the covering run. The figures marked *run 3* come from the whole ``signoff run
+signoff/guest_rail.toml`` with the redrawn ea, sac and follower extracted (capacitance only);
+*schematic ea* marks ``signoff sim`` runs with the ea as a schematic and sac and follower
+extracted (doc/notes/wake_and_slew.md). The same review's cases M1 to M4 on the model and its
+tests are not mended in this revision, and H1 (supply rejection at zero load) is stated in the
+datasheet with its curve.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run and result
+   * - R1
+     - A 0 to 5 mA step soon after EN: C3 holds pg near VIN while EN is low, so wake-up lifts pg
+       above VIN and the droop boost is dead for tens of microseconds (270.8 mV at 20 us, tt).
+     - serious
+     - A wake-up window in the ea: a ramp charged while EN is low and discharged by one bias
+       unit opens for 4 to 6 us after EN. While it is open, bounded sinks drain pg and the
+       replica node pv at the same current per unit, and bx and the rise path are held off.
+       Three recorded attempts.
+     - Own row undershoot_after_enable, step at 10, 15, 20, 30 and 45 us after EN, every
+       corner, replacing undershoot_wake: 213.0 mV worst (ff_hot, 45 us; run 3). Met.
+   * - R2
+     - Light-load slew: about 0.2 uA of tail slews GATE at 14 to 40 mV/us at zero load. Wake-up
+       at zero load 18.9 us, return after a 1 us EN-low pulse 37.9 us (ss_cold), a 5 us supply
+       fall 94.0 mV (ff_hot).
+     - serious
+     - A slew boost: copies of the input pair's branch currents are compared, and once one
+       branch carries 2.25 times the other (down) or 1.5 times (up) the excess is mirrored into
+       the tail up to a few uA. It reads only VFB and VREF. Three recorded attempts; then leaks
+       on za and xb and C4 back to 22 x 22 um on the drawn ea.
+     - Own rows on run 3: wake_zero_load 11.67 us at ss_cold (1.33 us tt), enable_pulse_recovery
+       13.51 us at ss_cold and 11.04 us at tt, supply_fall_excursion 110.2 mV at ss_cold. All
+       three miss on the extracted core and are met with the schematic ea (2.13 us, 6.56 us,
+       49.1 mV); they stand in signoff/pending with the cause found.
+   * - R3
+     - The follower's gate filter starts from 0 V at every wake-up: 0.46 mA of inrush and 14 mV
+       of overshoot at zero load (tt).
+     - minor
+     - A clamp that joins g to gf while M21 carries far more than its idle current was tried in
+       three attempts (doc/notes/follower_wake_preset.md). It cut the inrush by up to a third
+       but left the overshoot, which the ea and the filter set, and with the new ea it made the
+       overshoot at ss_cold 7.8 mV larger. Not taken; the follower is as drawn before.
+     - wake prints inrush_ma and overshoot_mv at 1 mA and at zero load (run 3).
+   * - R4
+     - The droop boost reads a VIN rise as a VOUT fall (line 327.6 mV, fast ramp 324.8 mV).
+     - serious
+     - The replica detector, rise pull-up and cascoded M8 of doc/notes/fast_transients.md are
+       drawn in the ea, with C4 at 22 x 22 um.
+     - line_transient 111.3 mV worst (ss_cold, zero load) and fast_ramp_overshoot 18.5 mV worst
+       (ss_cold), both within their 120 mV stretch limits (run 3).
+   * - R5
+     - The load-step answer is one open-loop kick: VOUT rises 50 to 71 mV above its pre-step
+       level while the load is still rising.
+     - risk
+     - step prints kick_mv. A vbn-biased limit on MB6 was tried at three sizes; the kick fell
+       only as fast as the undershoot grew (251 mV at tt with the smallest), so none was taken.
+     - kick_mv in the step bench (run 3).
+   * - Y1
+     - Magic's sky130A tech has no plane between metal3 and metal4 for capm, so extraction adds
+       about 4.5 % inside every MIM.
+     - risk
+     - A 'tool:' row in signoff/pending; ``make mim-drawn`` reruns the rows R1 touches with the
+       ea's MIMs at their drawn values (doc/notes/layout_mim_coupling.md).
+     - make mim-drawn: undershoot_after_enable 165.0 mV, undershoot 165.1 mV, undershoot_hot
+       185.4 mV worst, all met, against 213.0, 213.0 and 227.6 mV extracted (run 3).
+   * - Y2
+     - The seam between the ea's two MIM columns cut through the droop-boost arrays.
+     - risk
+     - The ea is redrawn with six plates in two rows; each matched group lies wholly under one
+       plate or under none, checked on the written GDS (doc/notes/layout_ea_redraw.md).
+     - signoff run signoff/ea.toml: DRC clean in KLayout and Magic, LVS 73 devices and 10 ports.
+   * - Y3
+     - Each guard ring was tied by one contact at a corner.
+     - risk
+     - Every ring has contacts along all four sides under a closed metal1 frame tied to its rail
+       at both ends.
+     - signoff run signoff/ea.toml (DRC, LVS).
+   * - Y4
+     - GATE, sf, pg and VOUT each reached their MIM stacks through one via2.
+     - risk
+     - Every via of every plate connection is a 2 x 2 array (via1, via2 and via3).
+     - signoff run signoff/ea.toml (DRC, LVS); doc/plots/layout_ea.png.
 
 The corner crossings (ss at 105 C, ff at -40 C, ff at 1.6 V, passives against transistors) ran
 once for each block bench and for step, vout, wake and loop (sixteen loads) outside CI, with the

@@ -260,3 +260,11 @@ follower, and 8 are its recorded attempts.
 
 **Not run.** The whole `signoff run` with these netlists, any extraction of the changed ea or
 follower, the corner crossings, and mismatch samples for the step, line and ramp_fast benches.
+
+## In the drawn ea
+
+Attempt 5 is now drawn in the ea, with C4 at 22 x 22 um, together with the wake-up window and the
+slew boost of doc/notes/wake_and_slew.md. In the whole `signoff run signoff/guest_rail.toml` with
+ea, sac and follower extracted, line_transient is 111.3 mV worst (ss_cold, zero load) and
+fast_ramp_overshoot 18.5 mV worst (ss_cold), both within 120 mV. release_overshoot is 132.9 mV
+(ff_hot) and stays open.

@@ -96,7 +96,7 @@ through the pair, never VIN.
    (64.0 and 64.1 mV). A ratio of 2.25 (MSA1 W=2.25) is the design: 58.4 and 56.0 mV at those
    two crossings, and 23.3 dB of gain margin at ss_cold, 20 to 100 uA, 10 samples.
 
-Final design, three corners unless named (ea schematic):
+Schematic ea with the ratio at 2.25, C4 at 31 x 31 um and no leaks, three corners unless named:
 
 | Row | Bench | Value | Limit |
 |---|---|---|---|
@@ -118,6 +118,34 @@ With the ratio at 2.5 (the run before the last change), psrr_100k was 28.3 dB wo
 supply_start 0.55 % worst and model_pm_agreement 0.05 deg at tt. The supply fall at the five
 corner crossings was 31.7 to 58.4 mV (`make crossings` cases, run on the same scratch netlists).
 
+## On the extracted ea
+
+The drawn ea carries about 2.3 pF of wiring against 1.0 pF before, most of it on long tracks to
+the metal1 spines. Three whole `signoff run signoff/guest_rail.toml` runs were made with it:
+
+| Row | Run 1 (as first drawn) | Run 2 (za and xb leaks) | Run 3 (C4 22 x 22 um, design) | Schematic ea (table above) |
+|---|---|---|---|---|
+| wake_zero_load, ss_cold | 12.34 us | 12.32 us | 11.67 us | 2.13 us |
+| enable_pulse_recovery, ss_cold | 10.60 us | 11.09 us | 13.51 us | 6.56 us |
+| supply_fall_excursion, worst | 85.3 mV (ss_cold) | 85.3 mV (ss_cold) | 110.2 mV (ss_cold) | 49.1 mV |
+| gain_margin, worst | met | 9.98 dB (ff_hot, 500 uA, sample 4) | 11.57 dB | 12.10 dB |
+| phase_margin_between, worst | met | 47.97 deg | 58.08 deg | 61.9 deg |
+
+Lumped capacitors of the extracted size were added one group at a time to the schematic ea
+(scratch netlists, ss_cold). The wiring on the slew boost's nodes (ya 74 fF, za 62 fF, xb
+74 fF) alone took the supply fall from 41 to 82 mV: its onset current is a few nA, so a node
+that must swing 0.5 V waits microseconds. The wiring on the window's inverter outputs (w
+69 fF, wn 97 fF) alone took the zero-load wake at ss_cold from 2.1 to 10.5 us. A debug run
+showed za left at 0.44 V 13 us after wake-up, where the diode MSA5 alone drains it only
+slowly, so the boost stayed half open. MSA7 and MSB5 (about 10 nA on vbn) now pull za and xb
+to VSS; with the lumped caps they brought the wake back to 3.6 us, but not on the drawn ea.
+A hold of bx and bu on a second, slower ramp did not help either (13.1 us). With C4 at 31 x 31 um
+the drawn ea lost the gain-margin row (9.98 dB), so C4 went back to 22 x 22 um, which costs
+the supply fall 25 mV.
+
+The three rows stay in signoff/pending with these figures. Shortening ya, za, w and wn in the
+drawing, the cause found above, was not tried.
+
 ## The load-step kick
 
 On the 0 to 5 mA step VOUT first rises above its level before the step while the load is still
@@ -137,5 +165,5 @@ a printed figure.
 
 ## Not run
 
-The corner crossings and the extracted redrawn ea are recorded in doc/crossings.md and in the
-sign-off run. Mismatch samples were run for loop and vout only, not for the transient benches.
+Mismatch samples were run for loop and vout only, not for the transient benches. The corner
+crossings of the new benches on the extracted core are in doc/crossings.md.
