@@ -78,3 +78,27 @@ place (ff at 1.6 V: 65.7 against 60.2 nV per root hertz from 4kTR). Nothing need
 | ff, 1.6 V, 105 C, RC low | 0.237 | 54.31 | 2.171 |
 | ss, 1.6 V, -40 C, RC low | 0.143 | 49.35 | 1.837 |
 | ff, 1.98 V, 105 C, RC high | 0.314 | 58.56 | 2.656 |
+
+## Transition benches with the redrawn ea
+
+`scripts/crossings.sh wake en_toggle line_fall step_wake ea_block` ran once with the redrawn ea,
+sac and follower extracted (capacitance only), the same netlists as the sign-off run recorded in
+the README. The en_toggle run at ss, 105 C first stopped because the layouts were being rebuilt by
+another make target at the same time, and was run again alone. Figures are in us for wake and
+en_toggle and in mV otherwise.
+
+| Crossing | wake 1 mA / 0 | en_toggle, 1 us low, 0 | line_fall | step_wake, worst of 10 to 45 us | ea_block pm_deg_0ma, undershoot |
+|---|---|---|---|---|---|
+| ss, 1.6 V, 105 C, RC high | 1.38 / 1.33 | 12.49 | 95.7 | 227.5 (45 us) | 75.4 deg, 216.6 mV |
+| ff, 1.98 V, -40 C, RC low | 1.25 / 1.35 | 7.82 | 92.4 | 169.0 (45 us) | 71.0 deg, 150.6 mV |
+| ff, 1.6 V, 105 C, RC low | 0.81 / 0.79 | 5.63 | 74.9 | 217.5 (45 us) | 69.8 deg, 211.6 mV |
+| ss, 1.6 V, -40 C, RC low | 6.73 / 11.50 | 11.05 | 107.5 | 179.8 (45 us), no value at 10 us | 76.1 deg, 158.3 mV |
+| ff, 1.98 V, 105 C, RC high | 1.26 / 1.33 | 8.16 | 92.5 | 216.8 (45 us) | 69.9 deg, 210.0 mV |
+
+The locked wake_up row (1 mA) was met at every crossing, 6.73 us at worst. The three rows in
+signoff/pending miss here as they do at ss_cold: wake_zero_load at ss with RC low (11.50 us),
+enable_pulse_recovery at three crossings (12.49 us worst), supply_fall_excursion at all five
+(107.5 mV worst). One case is new and not mended: at ss, -40 C, RC low, VOUT is still 3.8 % low
+(1.155 V) 10 us after EN at zero load, so the step_wake post refuses the step at 10 us as a run
+that did not start. It is the same slow zero-load wake as wake_zero_load, and the later steps
+from 15 us meet the undershoot_after_enable limit (179.8 mV at worst).
