@@ -318,4 +318,8 @@ The corner crossings (ss at 105 C, ff at -40 C, ff at 1.6 V, passives against tr
 once for each block bench and for step, vout, wake and loop (sixteen loads) outside CI, with the
 drawn blocks extracted (``make crossings``, doc/crossings.md); every row they feed was met. The
 model bench ran at the same five crossings afterwards: 0.32 deg of phase-margin difference at
-most, 58.6 uVrms of output noise and a model output error of 2.66 % at most.
+most, 58.6 uVrms of output noise and a model output error of 2.66 % at most. With the redrawn ea, the wake,
+en_toggle, line_fall, step_wake and ea_block benches ran once more at the five crossings: the
+locked wake_up row held (6.73 us worst), the three rows in signoff/pending missed there too, and
+one new case was left unmended and listed in doc/crossings.md (at ss, -40 C, RC low, VOUT is 3.8 %
+low 10 us after EN at zero load).

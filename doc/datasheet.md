@@ -285,7 +285,9 @@ row, extracted core).
 | 45 us | 200.9 mV | 181.7 mV | 213.0 mV |
 
 Every delay from 10 us on stays within the 250 mV of the load-step row, so the domain may take
-its full load 10 us after EN rises at every corner. Earlier steps were not simulated.
+its full load 10 us after EN rises at the three corners. At the crossing of ss devices at -40 C
+with low resistors and capacitors, VOUT at zero load is still 3.8 % low 10 us after EN, so allow
+15 us there (doc/crossings.md). Earlier steps were not simulated.
 
 ## Layout
 
