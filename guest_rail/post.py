@@ -21,7 +21,6 @@ WAKE_STEP_DELAY = 30e-6  # step_wake: default delay from EN to the load step
 LINE_RISE = 120e-6
 LINE_FALL = 180e-6
 SUPPLY_FALL = 120e-6
-SUPPLY_FALL_EDGE = 5e-6
 
 
 def run_folder():
@@ -51,6 +50,18 @@ def require_started(vout, when):
     error = abs(vout - VOUT_NOMINAL) / VOUT_NOMINAL
     if error > START_BAND:
         raise MeasureError(f"VOUT is {vout:.4f} V at {when}, not within 3 % of {VOUT_NOMINAL} V, so the regulator did not start")
+
+
+def vout_before(raw, edge, event, settle=5e-6):
+    """Time and VOUT of a run, after reporting VOUT over `settle` before an edge and failing the
+    run when the regulator had not started by then."""
+    traces = load(raw)
+    time = axis(traces, "time")
+    vout = np.real(measure.trace(traces, "v(vout)"))
+    before = measure.window_average(time, vout, edge - settle, edge)
+    report("vout_before_v", before)
+    require_started(before, event)
+    return time, vout
 
 
 # Quiescent current from enable
@@ -114,12 +125,7 @@ def ramp_fast():
 # Supply step from 1.6 to 1.98 V and back
 
 def line():
-    traces = load("line.raw")
-    time = axis(traces, "time")
-    vout = np.real(measure.trace(traces, "v(vout)"))
-    before = measure.window_average(time, vout, LINE_RISE - 5e-6, LINE_RISE)
-    report("vout_before_v", before)
-    require_started(before, "the supply step")
+    time, vout = vout_before("line.raw", LINE_RISE, "the supply step")
     rise = measure.overshoot(time, vout, [LINE_RISE], LINE_FALL - LINE_RISE, before=5e-6)
     fall = measure.undershoot(time, vout, [LINE_FALL], time[-1] - LINE_FALL, before=5e-6)
     report("rise_mv", rise, 1e3)
@@ -130,12 +136,7 @@ def line():
 # Supply fall from 1.98 to 1.6 V in 5 us
 
 def line_fall():
-    traces = load("line_fall.raw")
-    time = axis(traces, "time")
-    vout = np.real(measure.trace(traces, "v(vout)"))
-    before = measure.window_average(time, vout, SUPPLY_FALL - 5e-6, SUPPLY_FALL)
-    report("vout_before_v", before)
-    require_started(before, "the supply fall")
+    time, vout = vout_before("line_fall.raw", SUPPLY_FALL, "the supply fall")
     settle = time[-1] - SUPPLY_FALL
     low = measure.undershoot(time, vout, [SUPPLY_FALL], settle, before=5e-6)
     high = measure.overshoot(time, vout, [SUPPLY_FALL], settle, before=5e-6)
@@ -147,14 +148,8 @@ def line_fall():
 # Load step and release
 
 def load_step(raw, rise, settle):
-    """VOUT of a load-step run, after reporting VOUT over `settle` before the rising edge and
-    the undershoot of that edge."""
-    traces = load(raw)
-    time = axis(traces, "time")
-    vout = np.real(measure.trace(traces, "v(vout)"))
-    before = measure.window_average(time, vout, rise - settle, rise)
-    report("vout_before_v", before)
-    require_started(before, "the load step")
+    """VOUT of a load-step run, after reporting the undershoot of its rising edge."""
+    time, vout = vout_before(raw, rise, "the load step", settle)
     report("undershoot_mv", measure.undershoot(time, vout, [rise], 10e-6), 1e3)
     return time, vout
 
