@@ -102,7 +102,7 @@ guest_rail/model.py is the regulator's small-signal nodal model, (G + sC) v = i,
 
 ## Open items
 
-signoff/pending lists what is unmet, with its best figure and the attempts recorded:
+signoff/pending lists what is unmet, with its best figure and the attempts recorded. The figures on the extracted core come from the last `signoff run signoff/guest_rail.toml` (the results table above); the schematic-ea figures from `signoff sim` runs with the ea as a schematic and sac and follower extracted (doc/notes/wake_and_slew.md):
 
 | Item | Figure on the extracted core | Limit |
 |---|---|---|
