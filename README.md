@@ -94,7 +94,7 @@ make crossings  # the corner crossings (doc/crossings.md)
 make mim-drawn  # the steps soon after EN with the ea's MIMs at their drawn values
 ```
 
-`bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. In a fresh clone with an empty HOME on an 8-core machine, CI took 11 min 50 s of wall time (710 s), nearly all of it `make test`, including the Python packages and the three layouts. The rows of guest_rail took 617 s of it, the longest single run being the model at ss_cold (355 s, its six loads three at a time, each beside its own transistor loop run), and the three faults 33 s. That is over the 10 minutes aimed at: the redrawn ea has 73 devices and 2.2 pF of extracted wiring, and every regulator bench runs on it. ea, sac and follower ended SIGNOFF PASS and guest_rail SIGNOFF OPEN. `make crossings` runs the corner crossings outside CI (doc/crossings.md).
+`bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. In a fresh clone with an empty HOME on an 8-core machine, CI took 11 min 22 s of wall time (682 s), nearly all of it `make test`, including the Python packages and the three layouts. The rows of guest_rail took 586 s of it, the longest single run being the model at ss_cold (336 s, its six loads three at a time, each beside its own transistor loop run), and the three faults 34 s. That is over the 10 minutes aimed at: the redrawn ea has 73 devices and 2.2 pF of extracted wiring, and every regulator bench runs on it. ea, sac and follower ended SIGNOFF PASS and guest_rail SIGNOFF OPEN. `make crossings` runs the corner crossings outside CI (doc/crossings.md).
 
 ## Model
 
