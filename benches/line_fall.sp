@@ -1,9 +1,10 @@
 Guest-rail supply fall from 1.98 to 1.6 V in 5 us
 .include ../spice/guest_rail.spice
 .param iload=0
+.param t_fall=120u
 
 * Supply: settle at the corner's vdd, move slowly to 1.98 V, then fall to 1.6 V in 5 us
-Vsup vsup 0 pwl(0 {vdd} 40u {vdd} 45u 1.98 120u 1.98 125u 1.6)
+Vsup vsup 0 pwl(0 {vdd} 40u {vdd} 45u 1.98 {t_fall} 1.98 {t_fall+5u} 1.6)
 Rsup vsup vin 0.5
 Vref vref_src 0 0.9
 Rref vref_src vref 10k

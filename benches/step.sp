@@ -1,5 +1,8 @@
 Guest-rail load step from zero to 5 mA and back
 .include ../spice/guest_rail.spice
+.param t_step=60u
+.param t_release=80u
+.param t_probe=82u
 
 * Supply, reference and enable
 Vsup vsup 0 {vdd}
@@ -12,8 +15,8 @@ Ren en_src en 1k
 xdut vin 0 vout en vref guest_rail
 
 * Load with 1 us edges, then a 20 uA probe 1 us after the release
-Iload vout 0 pwl(0 0 60u 0 61u 5m 80u 5m 81u 0)
-Iprobe vout 0 pwl(0 0 82u 0 82.01u 20u)
+Iload vout 0 pwl(0 0 {t_step} 0 {t_step+1u} 5m {t_release} 5m {t_release+1u} 0)
+Iprobe vout 0 pwl(0 0 {t_probe} 0 {t_probe+10n} 20u)
 
 .control
 save v(vout) i(vsup)

@@ -1,13 +1,14 @@
 Guest-rail wake-up from enable
 .include ../spice/guest_rail.spice
 .param iload=1m
+.param t_en=5u
 
 * Supply, reference and enable
 Vsup vsup 0 {vdd}
 Rsup vsup vin 0.5
 Vref vref_src 0 0.9
 Rref vref_src vref 10k
-Ven en_src 0 pwl(0 0 5u 0 5.01u {vdd})
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+10n} {vdd})
 Ren en_src en 1k
 
 xdut vin 0 vout en vref guest_rail

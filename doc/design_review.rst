@@ -230,8 +230,8 @@ the covering run. The figures marked *run 3* come from the whole ``signoff run
 signoff/guest_rail.toml`` with the redrawn ea, sac and follower extracted (capacitance only);
 *schematic ea* marks ``signoff sim`` runs with the ea as a schematic and sac and follower
 extracted (doc/notes/wake_and_slew.md). The same review's cases M1 to M4 on the model and its
-tests are not mended in this revision, and H1 (supply rejection at zero load) is stated in the
-datasheet with its curve.
+tests are in the next section, and H1 (supply rejection at zero load) is stated in the datasheet
+with its curve.
 
 .. list-table::
    :header-rows: 1
@@ -323,3 +323,60 @@ en_toggle, line_fall, step_wake and ea_block benches ran once more at the five c
 locked wake_up row held (6.73 us worst), the three rows in signoff/pending missed there too, and
 one new case was left unmended and listed in doc/crossings.md (at ss, -40 C, RC low, VOUT is 3.8 %
 low 10 us after EN at zero load).
+
+Review of the model and the measurement tests
+---------------------------------------------
+
+The same review found that the model could not disagree with the transistors and that the
+measurement tests let a wrong worst pass. The figures marked *run* come from ``signoff sim
+signoff/guest_rail.toml model`` at each corner with the extracted core; the test counts from
+``make pytest``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run and result
+   * - M1
+     - The model was a nodal network of every device's BSIM4 stamp, so its 0.02 to 0.24 deg
+       agreement was ngspice's AC analysis done again, and it said nothing about which term set
+       the margin; its textbook terms missed the transistors by up to 13.1 deg.
+     - serious
+     - guest_rail/model.py is the GATE and VOUT node equations with one function a block, fed
+       by gm, gds and capacitances of named devices from each block's .op. The network, its
+       stamps and their tests left the product. Each pole and zero is named and printed with its
+       phase at the crossing (doc/notes/model_equations.md).
+     - model_pm_agreement on the equations: 1.43, 1.06 and 2.63 deg (tt, ss_cold, ff_hot, run),
+       against 5 deg.
+   * - M2
+     - The worst crossing taken as the last or first, the gain margin as max() or at -190 deg,
+       settling at the first entry and every post function all passed the 35 tests.
+     - serious
+     - Known-answer cases: a loop with its worst crossing first and one with it last, a
+       third-order loop K / (1 + s / p)^3, a loop with three -180 deg crossings, a ringing step,
+       white and flicker noise of known rms, and one synthetic raw file a post, in both orders
+       where it picks a worst. Each listed change is a patch in tests/mutants/ that
+       tests/test_mutants.py applies to a copy.
+     - make pytest: 127 tests pass and 21 of 21 deliberate bugs are caught (printed).
+   * - M3
+     - A dropout inside the DC chain was reported as about 0 % output error, exit 0.
+     - serious
+     - A load the pass array cannot carry fails the run. A divider whose target lies outside the
+       regulating range reports the error of the highest output it can reach.
+     - tests/test_model.py (test_dropout_in_the_chain_fails, test_dropout_fails_the_run); the
+       divider_tap_model fault fails model_vout_error.
+   * - M4
+     - The DC chain was bounded nowhere (fol 0.3 against 293.5 mV at ss_cold, 5 mA), the datasheet said
+       within 0.1 mV on every net, and a deck that wrote nothing would be read from an old raw
+       file.
+     - minor
+     - The run fails past 1 mV on VOUT and VFB or 5 mV on GATE against the whole regulator's
+       operating point; fol is printed as floating once it carries no current; the datasheet
+       gives the figures per net. Each model deck's raw files and log are deleted before it runs.
+     - tests/test_model.py (test_chain_bound_and_floating_fol, test_stale_raw_file_is_removed);
+       run: within 0.1 mV on VOUT, VFB, GATE and SENSE, 2.3 mV on aux.
+

@@ -1,5 +1,7 @@
 """Guest-rail waveform measurements"""
 
+import re
+from decimal import Decimal
 from pathlib import Path
 
 import numpy as np
@@ -43,6 +45,73 @@ def trace(traces, name):
         return traces[name.lower()]
     except KeyError:
         raise MeasureError(f"trace {name} is missing; present: {', '.join(sorted(traces))}") from None
+
+
+DC_SWEEP_NAMES = ("v(v-sweep)", "i(i-sweep)", "v-sweep", "i-sweep")
+
+
+def sweep_axis(traces, *names):
+    """Real part of the first of names present in traces.
+
+    With no names, the DC sweep scale that ngspice writes for a swept source is looked for, and
+    then any trace whose name contains "sweep".
+    """
+    for name in names or DC_SWEEP_NAMES:
+        if name.lower() in traces:
+            return np.real(traces[name.lower()])
+    if not names:
+        for name in traces:
+            if "sweep" in name:
+                return np.real(traces[name])
+    wanted = ", ".join(names or DC_SWEEP_NAMES)
+    raise MeasureError(f"none of the axes {wanted} is in the raw file; present: {', '.join(sorted(traces))}")
+
+
+# Printed figures
+
+def report(name, value, scale=1.0):
+    print(f"{name} = {value * scale:.6g}")
+
+
+# Numbers and parameters of decks
+
+SPICE_EXPONENT = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?")
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 5u, 1.5meg or 2e-05; a trailing unit (5us) is refused."""
+    match = SPICE_NUMBER.fullmatch(str(text).strip().lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+
+    # Scale in decimal so that 60u reads exactly as the literal 60e-6 would
+    return float(Decimal(match.group(1)).scaleb(SPICE_EXPONENT.get(match.group(2) or "", 0)))
+
+
+def deck_param(path, name):
+    """Number that the last .param line of a deck gives name.
+
+    Only plain numbers are read, so a parameter set by an expression in braces fails, as does a
+    parameter that the deck does not set.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"deck {path} does not exist")
+    found = None
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if len(words) < 2 or words[0].lower() != ".param":
+            continue
+        for match in re.finditer(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", words[1]):
+            if match.group(1).lower() == name.lower():
+                found = match.group(2)
+    if found is None:
+        raise MeasureError(f"deck {path} sets no .param {name}")
+    try:
+        return spice_number(found)
+    except MeasureError:
+        raise MeasureError(f"deck {path} gives {name} as {found}, not as a plain number") from None
 
 
 # Loop gain
@@ -245,6 +314,39 @@ def ratio_db_at(freq, numerator, denominator, f0):
 def psrr_db(freq, v_out, v_in, f0):
     """Supply rejection at f0: the attenuation from the supply to the output, in dB."""
     return -ratio_db_at(freq, v_out, v_in, f0)
+
+
+# Noise
+
+def _densities(density, size=None):
+    density = np.asarray(density)
+    if np.iscomplexobj(density):
+        raise MeasureError("a noise density must be real")
+    density = density.astype(float)
+    if density.ndim != 1 or density.size < 2 or (size is not None and density.size != size):
+        raise MeasureError(f"a noise density needs one value a frequency, not shape {density.shape}")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("a noise density holds values that are negative or not finite")
+    return density
+
+
+def rms_noise(frequencies, density):
+    """rms value over the band of frequencies, from a density in unit per root hertz (trapezoid)."""
+    frequencies = np.real(np.asarray(frequencies)).astype(float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("noise needs at least two frequencies, rising")
+    density = _densities(density, frequencies.size)
+    return float(np.sqrt(np.trapezoid(density ** 2, frequencies)))
+
+
+def noise_sum(densities):
+    """Density of uncorrelated sources together: the root of the sum of their squares."""
+    densities = [_densities(density) for density in densities]
+    if not densities:
+        raise MeasureError("noise_sum needs at least one density")
+    if len({density.size for density in densities}) != 1:
+        raise MeasureError("noise densities of unequal length cannot be added")
+    return np.sqrt(sum(density ** 2 for density in densities))
 
 
 def crossing_level(x, y, level):

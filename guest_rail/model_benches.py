@@ -3,6 +3,7 @@
 import re
 import subprocess
 import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,8 +11,8 @@ import numpy as np
 
 from . import measure
 from .measure import MeasureError
+from .measure import spice_number, sweep_axis
 from .netlist import POLY_RESISTOR, read as read_netlist, parse as parse_netlist
-from .smallsignal import MOS_OP
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "guest_rail.spice"
@@ -19,6 +20,10 @@ VREF = 0.9
 SUPPLY_RESISTANCE = 0.5
 REFERENCE_RESISTANCE = 10e3
 ENABLE_RESISTANCE = 1e3
+
+# Operating-point quantities of a BSIM4 device that the model reads
+MOS_OP = ("gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb",
+          "cbg", "cbd", "cbs", "cbb", "capbd", "capbs", "cgdo", "cgso", "cgbo", "w", "l", "m", "id", "vds")
 
 # Regulator nets joined in guest_rail; the model keeps the loop's break between vfb and vfb_tap
 JOINED = {"aux_sac": "aux", "aux_ea": "aux", "fol_sac": "fol", "fol_follower": "fol"}
@@ -33,6 +38,7 @@ class Simulator:
         self.header = Path(header)
         self.cells = Path(cells)
         self.count = 0
+        self.seconds = {}
         self.counting = threading.Lock()
         for path in (self.header, self.cells):
             if not path.is_file():
@@ -42,6 +48,12 @@ class Simulator:
         with self.counting:
             self.count += 1
         deck = self.folder / f"{name}.sp"
+
+        # Remove what an earlier run of this deck wrote, so a run that writes nothing cannot be read
+        for written in re.findall(r"^\s*write\s+(\S+)", body, re.MULTILINE | re.IGNORECASE):
+            (self.folder / written).unlink(missing_ok=True)
+        (self.folder / f"{name}.log").unlink(missing_ok=True)
+        started = time.time()
         includes = [f".include {self.header}", f".include {self.cells}"]
         if top:
             includes.append(f".include {TOP}")
@@ -50,6 +62,9 @@ class Simulator:
                                 capture_output=True, text=True, check=False)
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
+        kind = re.sub(r"_[0-9]+$", "", name)
+        with self.counting:
+            self.seconds[kind] = self.seconds.get(kind, 0.0) + time.time() - started
         failed = [line for line in log.splitlines()
                   if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
                   or "simulation(s) aborted" in line or "no convergence" in line.lower()]
@@ -100,14 +115,6 @@ def regulator(cells_path):
     wires = [(JOINED.get(e.nodes[0], e.nodes[0]), JOINED.get(e.nodes[1], e.nodes[1]),
               spice_number(e.model)) for e in core.elements if e.kind == "c"]
     return blocks, wires, cells
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?\w*", text.strip().lower())
-    if not match:
-        raise MeasureError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
 
 
 # Op-point quantities of every element, by its name inside ngspice
@@ -270,7 +277,7 @@ def divider_point(simulator, divider, vout):
 def sense_sweep(simulator, name, pass_array, sac, volts, window=None):
     """Pass array and sac together (the sense unit feeds the sac) against the gate voltage,
     over the whole supply or, once the gate is near, a narrow window."""
-    low, high, step = (0.0, volts["vin"], 2e-3) if window is None else (max(window[0], 0.0), min(window[1], volts["vin"]), 0.5e-3)
+    low, high, step = (0.0, volts["vin"], 5e-3) if window is None else (max(window[0], 0.0), min(window[1], volts["vin"]), 0.5e-3)
     held = dict(volts)
     held["pout"] = held["sout"] = volts["vout"]
     body = sources(held, ["vin", "gate", "pout", "sout", "vth", "en", "enb", "vbn", "vbp", "aux", "fol"])
@@ -279,7 +286,7 @@ def sense_sweep(simulator, name, pass_array, sac, volts, window=None):
              f"dc vgate {low:.6f} {high:.6f} {step:g}", f"write {name}.raw", ".endc"]
     simulator.run(name, "\n".join(body))
     traces = simulator.raw(f"{name}.raw")
-    return {"gate": np.real(axis_of(traces)),
+    return {"gate": np.real(sweep_axis(traces)),
             "main": np.real(measure.trace(traces, "i(vpout)")),
             "sac_vout": -np.real(measure.trace(traces, "i(vsout)")),
             "aux": np.real(measure.trace(traces, "i(vaux)")),
@@ -294,24 +301,25 @@ def follower_sweep(simulator, name, follower, volts, top=8e-6):
              f"write {name}.raw", ".endc"]
     simulator.run(name, "\n".join(body))
     traces = simulator.raw(f"{name}.raw")
-    return {"fol": np.real(axis_of(traces)), "follower_vout": -np.real(measure.trace(traces, "i(vvout)")),
+    return {"fol": np.real(sweep_axis(traces)), "follower_vout": -np.real(measure.trace(traces, "i(vvout)")),
             "v_fol": np.real(measure.trace(traces, "v(fol)"))}
 
 
 def ea_balance(simulator, name, ea, volts, aux_current, near=None):
     """Input voltage at which the ea, its output held at the gate voltage, drives no current.
 
-    The first search spans 40 mV either side of VREF; later ones 5 mV about the last balance."""
+    The first search spans 40 mV either side of VREF in 0.5 mV steps; later ones 5 mV about the
+    last balance in 0.05 mV steps."""
     held = dict(volts)
-    centre, span = (VREF, 0.04) if near is None else (near, 0.005)
+    centre, span, step = (VREF, 0.04, 0.5e-3) if near is None else (near, 0.005, 0.05e-3)
     held["vfb"] = centre
     body = sources(held, ["vin", "en", "enb", "vref", "vbn", "vout", "gate", "vfb"])
     body += [f"Iaux 0 aux dc {aux_current:.9g}", instance_line(ea, {}),
              ".control", "save i(vgate) v(aux)",
-             f"dc vvfb {centre - span:.6f} {centre + span:.6f} 0.05m", f"write {name}.raw", ".endc"]
+             f"dc vvfb {centre - span:.6f} {centre + span:.6f} {step:g}", f"write {name}.raw", ".endc"]
     simulator.run(name, "\n".join(body))
     traces = simulator.raw(f"{name}.raw")
-    vfb = np.real(axis_of(traces))
+    vfb = np.real(sweep_axis(traces))
     current = np.real(measure.trace(traces, "i(vgate)"))
     sign = np.sign(current)
     changes = np.nonzero(sign[:-1] != sign[1:])[0]
@@ -322,16 +330,6 @@ def ea_balance(simulator, name, ea, volts, aux_current, near=None):
     balance = vfb[k] - current[k] * (vfb[k + 1] - vfb[k]) / (current[k + 1] - current[k])
     v_aux = np.interp(balance, vfb, np.real(measure.trace(traces, "v(aux)")))
     return balance, v_aux
-
-
-def axis_of(traces):
-    for name in ("v(v-sweep)", "i(i-sweep)", "v-sweep", "i-sweep"):
-        if name in traces:
-            return traces[name]
-    for name in traces:
-        if "sweep" in name:
-            return traces[name]
-    raise MeasureError(f"no sweep axis among {', '.join(sorted(traces))}")
 
 
 def port_noise(simulator, name, instance, volts, band, points_per_decade=20):
@@ -354,14 +352,13 @@ def port_noise(simulator, name, instance, volts, band, points_per_decade=20):
         lines += [f"setplot noise{2 * k + 1}", f"write {name}_{port}.raw onoise_spectrum"]
     lines.append(".endc")
     simulator.run(name, "\n".join(lines))
-    densities = {}
+    parts = {}
     frequencies = None
     for port, net in ports:
         traces = simulator.raw(f"{name}_{port}.raw")
         frequencies = np.real(measure.trace(traces, "frequency"))
-        density = np.abs(measure.trace(traces, "onoise_spectrum"))
-        densities[net] = densities.get(net, 0.0) + density ** 2
-    return frequencies, {net: np.sqrt(value) for net, value in densities.items()}
+        parts.setdefault(net, []).append(np.abs(measure.trace(traces, "onoise_spectrum")))
+    return frequencies, {net: measure.noise_sum(densities) for net, densities in parts.items()}
 
 
 def transistor_loop(simulator, load, tag):

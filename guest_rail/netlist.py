@@ -1,4 +1,4 @@
-"""Guest-rail netlist reading for the model"""
+"""Guest-rail netlist reading"""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,15 +8,6 @@ MOS_TYPES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
              "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
 POLY_RESISTOR = "sky130_fd_pr__res_high_po"
 MIM_CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
-
-# Sheet resistance of the source and drain (the kit's swx_nrds, ohm per square, w in um)
-DIFFUSION_SHEET = {
-    "sky130_fd_pr__nfet_01v8": lambda w, nf: 89.1 * nf / w + 443.5,
-    "sky130_fd_pr__nfet_01v8_lvt": lambda w, nf: 89.1 * nf / w + 443.5,
-    "sky130_fd_pr__pfet_01v8": lambda w, nf: 361 * nf / w + 1489,
-    "sky130_fd_pr__pfet_01v8_lvt": lambda w, nf: 361 * nf / w + 1489,
-}
-
 
 class NetlistError(RuntimeError):
     """A netlist that the model cannot read."""

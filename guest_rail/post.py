@@ -7,20 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .measure import MeasureError
+from .measure import MeasureError, report
 
 VOUT_NOMINAL = 1.2
 START_BAND = 0.03
-
-# Bench timing, as in the decks
-EN_RISE = 5e-6
-STEP_RISE = 60e-6
-STEP_FALL = 80e-6
-STEP_PROBE = 82e-6
-WAKE_STEP_DELAY = 30e-6  # step_wake: default delay from EN to the load step
-LINE_RISE = 120e-6
-LINE_FALL = 180e-6
-SUPPLY_FALL = 120e-6
+DECKS = Path(__file__).resolve().parent.parent / "benches"
 
 
 def run_folder():
@@ -34,15 +25,9 @@ def load(name):
     return measure.read_raw(run_folder() / name)
 
 
-def axis(traces, *names):
-    for name in names:
-        if name in traces:
-            return np.real(traces[name])
-    raise MeasureError(f"none of the axes {', '.join(names)} is in the raw file")
-
-
-def report(name, value, unit_scale=1.0):
-    print(f"{name} = {value * unit_scale:.6g}")
+def deck_time(bench, name):
+    """A time that the bench's own deck sets with .param, in seconds."""
+    return measure.deck_param(DECKS / f"{bench}.sp", name)
 
 
 def require_started(vout, when):
@@ -56,7 +41,7 @@ def vout_before(raw, edge, event, settle=5e-6):
     """Time and VOUT of a run, after reporting VOUT over `settle` before an edge and failing the
     run when the regulator had not started by then."""
     traces = load(raw)
-    time = axis(traces, "time")
+    time = measure.sweep_axis(traces, "time")
     vout = np.real(measure.trace(traces, "v(vout)"))
     before = measure.window_average(time, vout, edge - settle, edge)
     report("vout_before_v", before)
@@ -68,7 +53,7 @@ def vout_before(raw, edge, event, settle=5e-6):
 
 def iq():
     traces = load("iq.raw")
-    time = axis(traces, "time")
+    time = measure.sweep_axis(traces, "time")
     vout = np.real(measure.trace(traces, "v(vout)"))
     supply = -np.real(measure.trace(traces, "i(vsup)"))
     stop = time[-1]
@@ -87,22 +72,23 @@ def iq():
 
 def wake():
     traces = load("wake.raw")
-    time = axis(traces, "time")
+    time = measure.sweep_axis(traces, "time")
     vout = np.real(measure.trace(traces, "v(vout)"))
     supply = -np.real(measure.trace(traces, "i(vsup)"))
+    enable = deck_time("wake", "t_en")
     final = measure.window_average(time, vout, time[-1] - 5e-6, time[-1])
     report("vout_final_v", final)
     require_started(final, "the end of the run")
-    report("wake_us", measure.settling_time(time, vout, EN_RISE, final, 0.02), 1e6)
-    report("inrush_ma", supply[time >= EN_RISE].max(), 1e3)
-    report("overshoot_mv", max(0.0, vout[time >= EN_RISE].max() - final), 1e3)
+    report("wake_us", measure.settling_time(time, vout, enable, final, 0.02), 1e6)
+    report("inrush_ma", supply[time >= enable].max(), 1e3)
+    report("overshoot_mv", max(0.0, vout[time >= enable].max() - final), 1e3)
 
 
 # Slow supply ramp with enable tied to the supply
 
 def ramp():
     traces = load("ramp.raw")
-    time = axis(traces, "time")
+    time = measure.sweep_axis(traces, "time")
     vout = np.real(measure.trace(traces, "v(vout)"))
     final = measure.window_average(time, vout, time[-1] - 10e-6, time[-1])
     report("vout_final_v", final)
@@ -113,7 +99,7 @@ def ramp():
 
 def ramp_fast():
     traces = load("ramp_fast.raw")
-    time = axis(traces, "time")
+    time = measure.sweep_axis(traces, "time")
     vout = np.real(measure.trace(traces, "v(vout)"))
     final = measure.window_average(time, vout, time[-1] - 10e-6, time[-1])
     report("vout_final_v", final)
@@ -125,9 +111,10 @@ def ramp_fast():
 # Supply step from 1.6 to 1.98 V and back
 
 def line():
-    time, vout = vout_before("line.raw", LINE_RISE, "the supply step")
-    rise = measure.overshoot(time, vout, [LINE_RISE], LINE_FALL - LINE_RISE, before=5e-6)
-    fall = measure.undershoot(time, vout, [LINE_FALL], time[-1] - LINE_FALL, before=5e-6)
+    up, down = deck_time("line", "t_rise"), deck_time("line", "t_fall")
+    time, vout = vout_before("line.raw", up, "the supply step")
+    rise = measure.overshoot(time, vout, [up], down - up, before=5e-6)
+    fall = measure.undershoot(time, vout, [down], time[-1] - down, before=5e-6)
     report("rise_mv", rise, 1e3)
     report("fall_mv", fall, 1e3)
     report("excursion_mv", max(rise, fall), 1e3)
@@ -136,10 +123,11 @@ def line():
 # Supply fall from 1.98 to 1.6 V in 5 us
 
 def line_fall():
-    time, vout = vout_before("line_fall.raw", SUPPLY_FALL, "the supply fall")
-    settle = time[-1] - SUPPLY_FALL
-    low = measure.undershoot(time, vout, [SUPPLY_FALL], settle, before=5e-6)
-    high = measure.overshoot(time, vout, [SUPPLY_FALL], settle, before=5e-6)
+    fall = deck_time("line_fall", "t_fall")
+    time, vout = vout_before("line_fall.raw", fall, "the supply fall")
+    settle = time[-1] - fall
+    low = measure.undershoot(time, vout, [fall], settle, before=5e-6)
+    high = measure.overshoot(time, vout, [fall], settle, before=5e-6)
     report("low_mv", low, 1e3)
     report("high_mv", high, 1e3)
     report("excursion_mv", max(low, high), 1e3)
@@ -155,17 +143,22 @@ def load_step(raw, rise, settle):
 
 
 def step():
-    time, vout = load_step("step.raw", STEP_RISE, 5e-6)
+    rise, release, probe = (deck_time("step", name) for name in ("t_step", "t_release", "t_probe"))
+    time, vout = load_step("step.raw", rise, 5e-6)
 
     # Rise above the pre-step level while the load is still rising (one open-loop kick)
-    report("kick_mv", measure.overshoot(time, vout, [STEP_RISE], 1e-6, before=5e-6), 1e3)
-    report("overshoot_mv", measure.overshoot(time, vout, [STEP_FALL], STEP_PROBE - STEP_FALL), 1e3)
-    report("ringing_pct", measure.ringing(time, vout, STEP_PROBE, time[-1] - STEP_PROBE), 100)
+    report("kick_mv", measure.overshoot(time, vout, [rise], 1e-6, before=5e-6), 1e3)
+    report("overshoot_mv", measure.overshoot(time, vout, [release], probe - release), 1e3)
+    report("ringing_pct", measure.ringing(time, vout, probe, time[-1] - probe), 100)
 
 
 def step_wake():
-    delay = float(os.environ.get("SIGNOFF_DELAY", WAKE_STEP_DELAY))
-    load_step("step_wake.raw", EN_RISE + delay, 1e-6)
+    # Take the delay of the row that signoff runs, else the deck's own
+    if "SIGNOFF_DELAY" in os.environ:
+        delay = measure.spice_number(os.environ["SIGNOFF_DELAY"])
+    else:
+        delay = deck_time("step_wake", "delay")
+    load_step("step_wake.raw", deck_time("step_wake", "t_en") + delay, 1e-6)
 
 
 # Loop gain by double injection
@@ -173,8 +166,8 @@ def step_wake():
 def loop():
     voltage = load("loop_v.raw")
     current = load("loop_i.raw")
-    freq = axis(voltage, "frequency")
-    if not np.allclose(freq, axis(current, "frequency")):
+    freq = measure.sweep_axis(voltage, "frequency")
+    if not np.allclose(freq, measure.sweep_axis(current, "frequency")):
         raise MeasureError("the two injection runs have different frequency points")
     gain = measure.loop_gain_from_probe(
         measure.trace(voltage, "v(vfb_tap)"),
@@ -198,7 +191,7 @@ def loop():
 
 def psrr():
     traces = load("psrr.raw")
-    freq = axis(traces, "frequency")
+    freq = measure.sweep_axis(traces, "frequency")
     v_out, v_in = measure.trace(traces, "v(vout)"), measure.trace(traces, "v(vin)")
     report("psrr_db", measure.psrr_db(freq, v_out, v_in, 100e3))
     report("psrr_1k_db", measure.psrr_db(freq, v_out, v_in, 1e3))
@@ -237,7 +230,7 @@ def off():
 
 def sac():
     traces = load("sac.raw")
-    load_current = axis(traces, "i(i-sweep)", "i-sweep", "i(iload)")
+    load_current = measure.sweep_axis(traces, "i(i-sweep)", "i-sweep", "i(iload)")
     aux = np.real(measure.trace(traces, "i(vaux)"))
     fol = np.real(measure.trace(traces, "i(vfol)"))
     for label, point in (("0", 0.0), ("100u", 100e-6), ("500u", 500e-6)):

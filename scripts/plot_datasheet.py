@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from guest_rail import measure, post  # noqa: E402
 from guest_rail.measure import MeasureError  # noqa: E402
-from guest_rail.model_benches import spice_number  # noqa: E402
+from guest_rail.measure import spice_number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"

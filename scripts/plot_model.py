@@ -44,6 +44,34 @@ def plot_loop(record):
     print(f"plot_model: wrote {path.relative_to(ROOT)}")
 
 
+# Loop gain of the equations against the transistor loop bench
+def plot_bode(record):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 4.8), dpi=100, sharex=True)
+    for index, colour in zip((0, 3, 5), ("C0", "C1", "C2")):
+        curve = record["bode"][index]
+        frequency = np.array(curve["frequency"])
+        load = record["loads"][index]
+        label = f"{load * 1e6:g} uA" if load < 1e-3 else f"{load * 1e3:g} mA"
+        magnitude.semilogx(frequency, curve["transistor_db"], color=colour, linewidth=1.5, label=f"{label} transistors")
+        magnitude.semilogx(frequency, curve["model_db"], color=colour, linewidth=1, linestyle="--", label=f"{label} equations")
+        phase.semilogx(frequency, curve["transistor_deg"], color=colour, linewidth=1.5)
+        phase.semilogx(frequency, curve["model_deg"], color=colour, linewidth=1, linestyle="--")
+    magnitude.axhline(0, color="grey", linewidth=0.8, linestyle=":")
+    magnitude.set_ylabel("|T| (dB)")
+    magnitude.set_ylim(-60, 90)
+    magnitude.legend(fontsize=6, ncol=3)
+    phase.set_ylabel("Phase of T (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    phase.set_ylim(-360, 90)
+    for axes in (magnitude, phase):
+        axes.grid(True, which="both", alpha=0.3)
+    figure.suptitle(f"Loop gain, equations against transistors, {record['corner']}", fontsize=9)
+    figure.tight_layout()
+    path = PLOTS / "model_bode.png"
+    figure.savefig(path)
+    print(f"plot_model: wrote {path.relative_to(ROOT)}")
+
+
 # Output noise density at 5 mA
 def plot_noise(record):
     noise = record["noise"]
@@ -68,6 +96,7 @@ def plot_noise(record):
 def main(argv):
     record = load(Path(argv[1]) if len(argv) > 1 else RUN)
     plot_loop(record)
+    plot_bode(record)
     plot_noise(record)
 
 

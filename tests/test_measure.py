@@ -165,3 +165,188 @@ def test_empty_raw(tmp_path):
     empty.write_bytes(b"")
     with pytest.raises(MeasureError, match="empty"):
         measure.read_raw(empty)
+
+
+# Worst unity-gain crossing first
+
+def resonant_loop(freq):
+    """Loop gain whose first crossing has the least margin, and whose resonant peak at 500 kHz crosses twice more."""
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * 500e3
+    peak = (s ** 2 + s * w0 / 0.5 + w0 ** 2) / (s ** 2 + s * w0 / 10 + w0 ** 2)
+    return 5000 / (1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 100e3)) / (1 + s / (2 * np.pi * 5e3)) * peak
+
+
+def unity_crossings(gain_of, low, high):
+    """(frequency, phase margin) of every unity-gain crossing on a dense grid."""
+    dense = np.logspace(np.log10(low), np.log10(high), 2000001)
+    gain = gain_of(dense)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    index = np.nonzero(np.diff(np.sign(np.abs(gain) - 1)))[0]
+    return [(dense[i], 180 + phase[i]) for i in index]
+
+
+def test_worst_crossing_first():
+    expected = unity_crossings(resonant_loop, 10, 100e6)
+    print("crossings: " + ", ".join(f"{f:.4g} Hz at {pm:.2f} deg" for f, pm in expected))
+    assert len(expected) == 3
+    assert expected[0][1] < min(pm for _, pm in expected[1:]) - 20
+
+    freq = np.logspace(1, 8, 1401)
+    margins = measure.loop_margins(freq, resonant_loop(freq))
+    assert margins["crossings"] == 3
+    assert margins["pm_deg"] == pytest.approx(expected[0][1], abs=0.2)
+    assert margins["pm_freq_hz"] == pytest.approx(expected[0][0], rel=0.005)
+    assert margins["ugf_hz"] == pytest.approx(expected[0][0], rel=0.005)
+
+
+# Gain margin of a third-order loop K / (1 + s/p)^3: -180 deg at sqrt(3) p, margin 20 log10(8/K)
+
+@pytest.mark.parametrize("k", [2.0, 4.0])
+def test_third_order_gain_margin(k):
+    pole = 2 * np.pi * 10e3
+    freq = np.logspace(1, 8, 351)
+    gain = k / (1 + 2j * np.pi * freq / pole) ** 3
+    margins = measure.loop_margins(freq, gain)
+    print(f"K = {k:g}: gm {margins['gm_db']:.3f} dB, expected {20 * np.log10(8 / k):.3f} dB")
+    assert margins["gm_db"] == pytest.approx(20 * np.log10(8 / k), abs=0.05)
+
+
+def test_gain_margin_least_of_three():
+    # Phase below -180 deg from 2 kHz, back above it between the double zero at 20 kHz and the
+    # double pole at 1 MHz, then below again
+    def gain_of(freq):
+        s = 2j * np.pi * freq
+        return 4 / (1 + s / (2 * np.pi * 1e3)) ** 3 * (1 + s / (2 * np.pi * 20e3)) ** 2 / (1 + s / (2 * np.pi * 1e6)) ** 2
+
+    dense = np.logspace(1, 8, 2000001)
+    gain = gain_of(dense)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    index = np.nonzero(np.diff(np.sign(phase + 180)))[0]
+    expected = [-20 * np.log10(abs(gain[i])) for i in index]
+    print("gain margins at -180 deg: " + ", ".join(f"{margin:.2f} dB" for margin in expected))
+    assert len(expected) == 3
+    assert max(expected) - min(expected) > 20
+
+    freq = np.logspace(1, 8, 351)
+    assert measure.loop_margins(freq, gain_of(freq))["gm_db"] == pytest.approx(min(expected), abs=0.05)
+
+
+# Settling of an underdamped step
+
+def test_settling_last_exit():
+    # From 1 us: 1.10 at 2 us, 0.95 at 3 us, 1.03 at 4 us, 0.99 at 5 us, then 1.0. The step last
+    # leaves the 2 % band on the way down through 1.02, at 4 us + 0.01/0.04 us, and first enters it
+    # at 1.89 us.
+    corners = ([0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 20e-6], [0, 0, 1.10, 0.95, 1.03, 0.99, 1.0, 1.0])
+    time = np.arange(0, 20e-6, 10e-9)
+    value = np.interp(time, *corners)
+    settled = measure.settling_time(time, value, 1e-6, 1.0, 0.02)
+    print(f"settling {settled * 1e6:.4f} us")
+    assert settled == pytest.approx(3e-6 + 0.01 / 0.04 * 1e-6, rel=1e-6)
+
+    # Upside down, final value negative
+    assert measure.settling_time(time, -value, 1e-6, -1.0, 0.02) == pytest.approx(settled, rel=1e-9)
+
+
+# Noise
+
+def test_white_noise_rms():
+    freq = np.logspace(2, 5, 61)
+    density = np.full(freq.size, 10e-9)
+    rms = measure.rms_noise(freq, density)
+    print(f"rms {rms * 1e6:.4f} uV")
+    assert rms == pytest.approx(10e-9 * np.sqrt(100e3 - 100), rel=1e-9)
+
+    # Four times the power gives twice the rms
+    assert measure.rms_noise(freq, 2 * density) == pytest.approx(2 * rms, rel=1e-9)
+
+
+def test_flicker_noise_rms():
+    # Density squared A/f integrates to A ln(f2/f1)
+    freq = np.logspace(1, 5, 40001)
+    density = np.sqrt(1e-14 / freq)
+    assert measure.rms_noise(freq, density) == pytest.approx(np.sqrt(1e-14 * np.log(1e4)), rel=1e-4)
+
+
+def test_noise_sum():
+    freq = np.logspace(2, 5, 4)
+    three = np.full(freq.size, 3e-9)
+    four = np.full(freq.size, 4e-9)
+    total = measure.noise_sum([three, four])
+    assert total == pytest.approx(np.full(freq.size, 5e-9), rel=1e-12)
+    assert measure.noise_sum(iter([three])) == pytest.approx(three, rel=1e-12)
+    assert measure.noise_sum((three, four, np.full(freq.size, 12e-9))) == pytest.approx(np.full(freq.size, 13e-9), rel=1e-12)
+
+    # Sources of equal density add 3 dB
+    assert measure.rms_noise(freq, measure.noise_sum([three, three])) == pytest.approx(np.sqrt(2) * measure.rms_noise(freq, three), rel=1e-12)
+
+
+@pytest.mark.parametrize("freq, density", [
+    ([100, 1e3, 1e4], [1e-9, -1e-9, 1e-9]),
+    ([100, 1e3, 1e4], [1e-9, np.nan, 1e-9]),
+    ([100, 1e3, 1e4], [1e-9, 1e-9]),
+    ([1e4, 1e3, 100], [1e-9, 1e-9, 1e-9]),
+    ([100], [1e-9]),
+])
+def test_rms_noise_refuses(freq, density):
+    with pytest.raises(MeasureError):
+        measure.rms_noise(np.array(freq), np.array(density))
+
+
+def test_noise_sum_refuses():
+    with pytest.raises(MeasureError, match="at least one"):
+        measure.noise_sum([])
+    with pytest.raises(MeasureError, match="unequal length"):
+        measure.noise_sum([np.ones(3), np.ones(4)])
+
+
+# Shared helpers
+
+def test_report(capsys):
+    measure.report("undershoot_mv", 0.123456789, 1e3)
+    measure.report("crossings", 3)
+    assert capsys.readouterr().out == "undershoot_mv = 123.457\ncrossings = 3\n"
+
+
+def test_sweep_axis():
+    traces = {"frequency": np.array([1 + 0j, 10 + 0j]), "v(out)": np.array([2.0, 3.0])}
+    axis = measure.sweep_axis(traces, "time", "frequency")
+    assert not np.iscomplexobj(axis)
+    assert list(axis) == [1.0, 10.0]
+
+    # Without names, the DC sweep scales in their order, then any name holding "sweep"
+    assert list(measure.sweep_axis({"v-sweep": np.array([1.0]), "i(i-sweep)": np.array([2.0])})) == [2.0]
+    assert list(measure.sweep_axis({"temp-sweep": np.array([5.0]), "v(a)": np.array([1.0])})) == [5.0]
+    with pytest.raises(MeasureError, match="none of the axes"):
+        measure.sweep_axis({"v(a)": np.array([1.0])})
+    with pytest.raises(MeasureError, match="none of the axes"):
+        measure.sweep_axis({"temp-sweep": np.array([5.0])}, "time")
+
+
+@pytest.mark.parametrize("text, value", [
+    ("60u", 60e-6), ("82.01u", 82.01e-6), ("1meg", 1e6), ("1MEG", 1e6), ("1M", 1e-3), ("40f", 40e-15),
+    ("2e-05", 2e-05), ("-.5p", -0.5e-12), ("1.5e3k", 1.5e6), ("3g", 3e9), ("7n", 7e-9), (" 12 ", 12.0),
+])
+def test_spice_number(text, value):
+    assert measure.spice_number(text) == value
+
+
+@pytest.mark.parametrize("text", ["5us", "1e", "abc", "", "{t_edge}", "1..2", "1 k"])
+def test_spice_number_refuses(text):
+    with pytest.raises(MeasureError, match="not a SPICE number"):
+        measure.spice_number(text)
+
+
+def test_deck_param():
+    deck = CASES / "deck_params.sp"
+    assert measure.deck_param(deck, "t_edge") == 60e-6
+    assert measure.deck_param(deck, "t_probe") == 82.01e-6
+    assert measure.deck_param(deck, "width") == 1e6
+    assert measure.deck_param(deck, "plain") == 2e-05
+    with pytest.raises(MeasureError, match="not as a plain number"):
+        measure.deck_param(deck, "later")
+    with pytest.raises(MeasureError, match="sets no .param t_fall"):
+        measure.deck_param(deck, "t_fall")
+    with pytest.raises(MeasureError, match="does not exist"):
+        measure.deck_param(CASES / "absent.sp", "t_edge")

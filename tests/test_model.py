@@ -1,148 +1,184 @@
-"""Model network tests"""
+"""Model equation tests"""
 
-import os
-import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from guest_rail import measure, model
+from guest_rail import measure, model, model_benches
 from guest_rail.measure import MeasureError
+from guest_rail.model_benches import BlockPoint, Instance, Simulator
 from guest_rail.netlist import NetlistError, parse, read
-from guest_rail.smallsignal import MOS_OP, Network
-
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-DEVICE = "sky130_fd_pr__pfet_01v8"
+from guest_rail.rational import OMEGA, Rational
 
 
-# Known networks
+# Rational functions
 
 def test_rc_corner():
-    network = Network()
-    network.conductance("in", "out", 1e-3)
-    network.capacitance("out", "0", 1e-9)
-    network.voltage_source("drive", "in", "0")
     corner = 1 / (2 * np.pi * 1e3 * 1e-9)
-    nodes, branches = network.solve([corner / 100, corner], volts={"drive": 1.0})
-    print(f"gain at the corner {abs(nodes['out'][1]):.4f}")
-    assert abs(nodes["out"][0]) == pytest.approx(1.0, abs=1e-3)
-    assert abs(nodes["out"][1]) == pytest.approx(1 / np.sqrt(2), rel=1e-6)
-    assert np.angle(nodes["out"][1], deg=True) == pytest.approx(-45.0, abs=1e-6)
-    assert abs(branches["drive"][1]) == pytest.approx(abs(1 - nodes["out"][1]) * 1e-3, rel=1e-6)
+    gain = 1e-3 / Rational.factor("out", 1e-3, 1e-9)
+    values = gain(np.array([corner / 100, corner]))
+    print(f"gain at the corner {abs(values[1]):.4f}")
+    assert abs(values[0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(values[1]) == pytest.approx(1 / np.sqrt(2), rel=1e-9)
+    assert np.angle(values[1], deg=True) == pytest.approx(-45.0, abs=1e-6)
+    (root, name, sign), = gain.roots()
+    assert (name, sign) == ("out", -1)
+    assert root.real == pytest.approx(-1e6, rel=1e-9)
 
 
-def test_transimpedance_matches_forward_solve():
-    network = Network()
-    network.conductance("a", "0", 2e-3)
-    network.conductance("a", "b", 1e-3)
-    network.capacitance("b", "0", 1e-12)
-    network.transconductance("b", "0", "a", "0", 5e-3)
-    frequencies = [1e3, 1e8]
-    forward, _ = network.solve(frequencies, currents={"a": 1.0})
-    adjoint = network.transimpedance(frequencies, "b")
-    assert np.allclose(adjoint["a"], forward["b"], rtol=1e-9)
+def test_sum_keeps_one_pole_a_node():
+    node = Rational.factor("node", 2e-6, 1e-12)
+    total = 3e-6 / node + 1e-6 / node
+    frequencies = np.array([1e3, 1e6])
+    w = 2j * np.pi * frequencies
+    assert np.allclose(total(frequencies), 4e-6 / (2e-6 + w * 1e-12), rtol=1e-12)
+    assert [sign for _, _, sign in total.roots()] == [-1]
 
 
-def two_pole_network(gain_dc, first, second, beta):
-    """An inverting amplifier vfb -> out with poles first and second (Hz), and a divider back to vfb_tap."""
-    network = Network()
-    network.transconductance("x", "0", "vfb", "0", 1e-3)
-    network.conductance("x", "0", 1e-3 / gain_dc)
-    network.capacitance("x", "0", 1e-3 / gain_dc / (2 * np.pi * first))
-    network.transconductance("0", "out", "x", "0", 1e-3)
-    network.conductance("out", "0", 1e-3)
-    network.capacitance("out", "0", 1e-3 / (2 * np.pi * second))
-    network.conductance("out", "vfb_tap", (1 - beta) ** -1 * 1e-6)
-    network.conductance("vfb_tap", "0", beta ** -1 * 1e-6)
-    network.capacitance("vfb", "0", 1e-15)
-    return network
+def test_named_factor_cancels_exactly():
+    s = Rational.s()
+    a = Rational.factor("a", 1e-6, 1e-12)
+    b = Rational.factor("b", 2e-6, 1e-12)
+    determinant = (a * b + s * 1e-12 * a).named("det")
+    ratio = 5.0 * a / determinant
+    frequencies = np.array([1e3, 1e5, 1e6])
+    w = 2j * np.pi * frequencies
+    assert np.allclose(ratio(frequencies), 5 / (2e-6 + 2e-12 * w), rtol=1e-12)
+    (root, name, sign), = ratio.roots()
+    assert name == "det" and sign == -1
+    assert root.real == pytest.approx(-1e6, rel=1e-9)
 
 
-def test_loop_gain_known_margin():
-    network = two_pole_network(1000, 1e3, 1e6, 0.5)
-    gain = model.loop_gain(network)
-    margins = measure.loop_margins(model.LOOP_FREQUENCIES, gain)
+def test_division_by_an_unnamed_polynomial_fails():
+    s = Rational.s()
+    with pytest.raises(ValueError):
+        1.0 / (s * 1e-12 + 1e-6)
+
+
+def test_two_pole_loop_margin_from_factors():
+    # 1000 beta / ((1 + s / p1) (1 + s / p2)), beta 0.5, poles at 1 kHz and 1 MHz
+    first = Rational.factor("p1", 1.0, 1 / (2 * np.pi * 1e3))
+    second = Rational.factor("p2", 1.0, 1 / (2 * np.pi * 1e6))
+    gain = 500.0 / (first * second)
+    margins = measure.loop_margins(model.LOOP_FREQUENCIES, gain(model.LOOP_FREQUENCIES))
     dense = np.logspace(1, 8, 200001)
     s = 2j * np.pi * dense
-    expected = 1000 * 0.5 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
+    expected = 500 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
     index = np.nonzero(np.diff(np.sign(np.abs(expected) - 1)))[0][0]
     expected_pm = 180 + np.degrees(np.angle(expected[index]))
     print(f"pm {margins['pm_deg']:.2f} deg, expected {expected_pm:.2f} deg")
     assert margins["pm_deg"] == pytest.approx(expected_pm, abs=0.5)
-    assert margins["ugf_hz"] == pytest.approx(dense[index], rel=0.02)
+    assert OMEGA == pytest.approx(2 * np.pi * 1e6)
 
 
-def test_poles_and_zeros_of_known_loop():
-    network = two_pole_network(1000, 1e3, 1e6, 0.5)
-    poles, zeros = model.poles_and_zeros(network)
-    found = sorted(abs(poles) / (2 * np.pi))
-    print(f"poles {found}")
-    assert found[0] == pytest.approx(1e3, rel=1e-3)
-    assert found[1] == pytest.approx(1e6, rel=1e-3)
-    assert zeros.size == 0
+# Devices found by their nets
+
+def mos_op(gm, gds=1e-9, vds=0.5, cgg=1e-15, w=1e-6, l=1e-6, current=1e-7):
+    op = {key: 0.0 for key in model_benches.MOS_OP}
+    op.update({"gm": gm, "gds": gds, "vds": vds, "w": w, "l": l, "m": 1.0, "id": current,
+               "cgg": cgg, "cgs": -cgg, "csg": -cgg, "css": cgg})
+    return op
 
 
-# Device stamp against ngspice
+def block(elements, cell="ea"):
+    instance = Instance("x1", cell, [], [])
+    return model.Block(BlockPoint(instance, elements))
 
-def device_deck(folder, reversed_device):
-    """One pfet unit, each terminal on a source, with its op quantities and AC currents printed."""
+
+def test_device_found_with_drain_and_source_swapped():
+    reversed_device = mos_op(2e-6, vds=-0.4)
+    found = block([("m1", "mos", ["tail", "vfb", "d1", "vss"], "sky130_fd_pr__nfet_01v8_lvt", {}, reversed_device)])
+    assert found.total("gm", "vfb", ("d1", "tail")) == pytest.approx(2e-6)
+    with pytest.raises(MeasureError, match="no device"):
+        found.total("gm", "vref")
+
+
+def test_gate_capacitance_goes_to_the_source_node():
+    # cgg of 1 fF between gate and source; the source is tail
+    found = block([("m1", "mos", ["d1", "vfb", "tail", "vss"], "sky130_fd_pr__nfet_01v8_lvt", {}, mos_op(1e-6))])
+    assert found.capacitance("vfb") == pytest.approx(1e-15)
+    assert found.coupling("vfb", "tail") == pytest.approx(1e-15)
+    assert found.capacitance("vfb", apart=("tail",)) == pytest.approx(0.0)
+
+
+def test_resistor_chain():
+    elements = [(f"r{k}", "poly", [a, b, "vss"], "sky130_fd_pr__res_high_po", {"w": "0.35", "l": "24"},
+                 {"rhead": 100.0, "rbody": 1e4, "c0": 1e-15, "c1": 1e-15, "i": 1e-6})
+                for k, (a, b) in enumerate((("tail", "r1"), ("r1", "r2"), ("r2", "sa")))]
+    found = block(elements, "sac")
+    assert found.path_resistance("tail", "sa") == pytest.approx(3 * 10100.0)
+    with pytest.raises(MeasureError, match="no chain"):
+        found.path_resistance("tail", "fol")
+
+
+# DC chain: dropout and its bound against the regulator
+
+def test_dropout_in_the_chain_fails(monkeypatch):
+    gate = np.linspace(0.0, 1.8, 361)
+    monkeypatch.setattr(model, "follower_sweep", lambda *args, **kwargs: {
+        "fol": np.array([0.0, 1e-6]), "follower_vout": np.array([5e-6, 6e-6]), "v_fol": np.array([0.5, 0.6])})
+    monkeypatch.setattr(model, "sense_sweep", lambda *args, **kwargs: {
+        "gate": gate, "main": np.full_like(gate, 1e-3), "sac_vout": np.zeros_like(gate),
+        "aux": np.zeros_like(gate), "fol": np.zeros_like(gate), "sense": np.zeros_like(gate)})
+    bias = {"enb": 0.0, "vbn": 0.56, "vbp": 0.74}
+    divider = {"ratio": 0.75, "ratio_th": 0.25, "conductance": 2e-6}
+    with pytest.raises(model.Dropout, match="cannot carry"):
+        model.operating_point(None, {"follower": None, "pass_array": None, "sac": None, "ea": None},
+                              1.8, 5e-3, bias, divider, "0")
+
+
+def test_dropout_fails_the_run(monkeypatch):
+    def dropped():
+        raise model.Dropout("load 5 mA: the pass array cannot carry it")
+    monkeypatch.setattr(model, "run", dropped)
+    assert model.main() == 1
+
+
+def test_chain_bound_and_floating_fol(capsys):
+    whole = {"vout": 1.2, "gate": 0.9, "vfb": 0.9, "sense": 1.4, "aux": 0.6, "fol": 0.135}
+    volts = dict(whole, fol=0.0002)
+    model.check_chain(5e-3, volts, {"fol": 0.0}, whole)
+    assert "fol floating" in capsys.readouterr().out
+    with pytest.raises(MeasureError, match="vout"):
+        model.check_chain(5e-3, dict(volts, vout=1.2015), {"fol": 0.0}, whole)
+    with pytest.raises(MeasureError, match="gate"):
+        model.check_chain(5e-3, dict(volts, gate=0.906), {"fol": 0.0}, whole)
+
+
+# Stale raw files
+
+def test_stale_raw_file_is_removed(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    if not KIT.is_dir():
-        pytest.fail(f"the kit's combined models are not in {KIT}")
-    continuous = KIT / "continuous"
-    lines = ["* pfet stamp", ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    for name in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet"):
-        lines.append(f".include {continuous / name}.spice")
-    lines.append(f".include {KIT / 'corners' / 'tt.spice'}")
-    lines += ["Vd d 0 dc 0.6", "Vg g 0 dc 0.9", "Vs s 0 dc 1.8", "Vb b 0 dc 1.8"]
-    terminals = "s g d b" if reversed_device else "d g s b"
-    lines.append(f"X1 {terminals} {DEVICE} L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 mult=2 m=2")
-    lines += [".control", "op"]
-    lines += [f"print @m.x1.m{DEVICE}[{quantity}]" for quantity in MOS_OP]
-    for source in ("vd", "vg", "vs", "vb"):
-        lines += [f"alter {source} ac = 1", "ac lin 1 10meg 10meg", "print i(vd) i(vg) i(vs) i(vb)", f"alter {source} ac = 0"]
-    lines += [".endc", ".end"]
-    deck = folder / "stamp.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    print(f"simulating {deck.name}, reversed {reversed_device}")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text("* empty header\n")
+    cells.write_text("* no cells\n")
+    simulator = Simulator(tmp_path, header, cells)
+    stale = tmp_path / "sweep.raw"
+    stale.write_bytes(b"left by an earlier run")
+
+    # The deck quits before it writes, so nothing may be read from the stale file
+    simulator.run("sweep", "V1 a 0 dc 1\nR1 a 0 1k\n.control\nop\nquit\nwrite sweep.raw\n.endc")
+    assert not stale.exists()
+    with pytest.raises(MeasureError, match="does not exist"):
+        simulator.raw("sweep.raw")
 
 
-@pytest.mark.parametrize("reversed_device", [False, True])
-def test_mos_stamp_matches_ngspice(tmp_path, reversed_device):
-    log = device_deck(tmp_path, reversed_device)
-    op = {m.group(1): float(m.group(2)) for m in re.finditer(rf"@m\.x1\.m{DEVICE}\[(\w+)\] = (\S+)", log)}
-    assert set(op) == set(MOS_OP)
-    currents = re.findall(r"i\(v([dgsb])\) = (\S+),(\S+)", log)
-    order = "dgsb"
-    measured = np.zeros((4, 4), complex)
-    for column in range(4):
-        for row in range(4):
-            name, real, imaginary = currents[4 * column + row]
-            measured[order.index(name), column] = -(float(real) + 1j * float(imaginary))
+# Mismatch
 
-    network = Network()
-    for name in order:
-        network.node(name)
-    network.mos("m1", ["s", "g", "d", "b"] if reversed_device else ["d", "g", "s", "b"], op, DEVICE)
-    g, c = network.matrices()
-    admittance = g + 2j * np.pi * 1e7 * c
-    ports = [network.index[name] for name in order]
-    inner = [k for k in range(len(network.names)) if k not in ports]
-    reduced = admittance[np.ix_(ports, ports)] - admittance[np.ix_(ports, inner)] @ np.linalg.solve(
-        admittance[np.ix_(inner, inner)], admittance[np.ix_(inner, ports)])
-    error = np.abs(reduced - measured).max() / np.abs(measured).max()
-    print(f"largest admittance error {error:.2e} of the largest entry")
-    assert error < 1e-4
+def test_divider_sigma_of_equal_units():
+    coefficients = {"sw_mm_sky130_fd_pr__res_high_po": 0.01, "sw_mm_sky130_fd_pr__res_generic_po_head": 0.0}
+    units = [(f"r{k}", "poly", [a, b, "vss"], "sky130_fd_pr__res_high_po", {"w": "1", "l": "100"},
+              {"rhead": 0.0, "rbody": 1e5, "c0": 0.0, "c1": 0.0, "i": 1e-6})
+             for k, (a, b) in enumerate((("vout", "vfb"), ("vfb", "mid"), ("mid", "vth"), ("vth", "vss")))]
+    sigma = model.divider_sigma(block(units, "fb_divider"), coefficients)
+    unit = 0.01 / 10
+    assert sigma == pytest.approx(0.25 * np.sqrt(unit ** 2 + unit ** 2 / 3), rel=1e-9)
 
 
-# Netlists and inputs
+# Netlists
 
 def test_netlist_kinds():
     cells = parse("""

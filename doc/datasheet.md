@@ -62,9 +62,9 @@ All rows are from the same whole run, with the extracted core.
 | Fast start-up overshoot | VIN from 0 V in 10 us, EN tied to VIN, zero load | 15.6 mV over 1.2 V | 18.5 mV (ss_cold) | stretch 120 mV | run, ramp_fast |
 | Disabled supply current | EN low, 105 C | 0.040 uA | 0.25 uA (ff_hot) | reported | run, off |
 | sac threshold | load at half the aux swing | 193.6 uA | 178.8 to 213.2 uA | reported | run, sac |
-| Model against transistors | largest phase-margin difference over the six loads | 0.02 deg | 0.36 deg (ff_hot) | at most 5 deg | run, model |
+| Model against transistors | largest phase-margin difference over the six loads, equations against the loop bench | 1.43 deg | 2.63 deg (ff_hot) | at most 5 deg | run, model |
 | Output voltage error, model | systematic offset, divider and finite gain at six loads, plus 3 sigma | 1.65 % | 2.01 % (ff_hot) | at most 3 % (project's row) | model, run |
-| Output noise | 100 Hz to 100 kHz, 5 mA | 52.2 uVrms | 52.3 uVrms (ff_hot) | stretch 100 uVrms | model, run |
+| Output noise | 100 Hz to 100 kHz, 5 mA | 51.7 uVrms | 51.9 uVrms (ss_cold) | stretch 100 uVrms | model, run |
 | Area | drawn boxes and schematic device outlines | 0.149 mm2 | | reported | run, area |
 
 The sac moves its tail into the ea near 200 uA of load, not near 100 uA. Moving it to 92 uA cost
@@ -72,33 +72,118 @@ The sac moves its tail into the ea near 200 uA of load, not near 100 uA. Moving 
 
 ## Model
 
-The model (guest_rail/model.py) is a small-signal nodal network of the regulator's own devices.
-Each block's operating point is found block by block from DC benches of the blocks alone, and the
-block then sits in a bench of its own with its ports held there, from whose .op every device's
-gm, gds, gmbs and capacitances are read (guest_rail/model_benches.py). No figure of the whole
-regulator's loop run enters the model. The same command then runs the regulator's loop bench at
-the six loads, so the two sit side by side in every whole run. The DC chain lands within 0.1 mV
-of the whole regulator's operating point on every regulator net at every load and corner (printed
-in the model's log).
+The model (guest_rail/model.py) is the regulator's small-signal equations, one function a block.
+Each block sits in a bench of its own with its ports held at the voltages it has in the regulator,
+and the gm, gds and capacitances of its named devices are read from that bench's .op
+(guest_rail/model_benches.py). A device is named by the net on its gate and the two nets of its
+channel, so the extracted blocks, whose devices are numbered and may have drain and source
+swapped, are read the same way as the schematics. No figure of the whole regulator's loop run
+enters the model; the same command runs the loop bench at the six loads beside it for the
+comparison.
 
-Phase margin and unity-gain frequency, transistors against model (run, bench model, extracted
-core, nominal devices):
+### Operating point
 
-| Load | tt | ss_cold | ff_hot | UGF at tt |
-|---|---|---|---|---|
-| 0 | 68.84 / 68.85 deg | 70.25 / 70.36 deg | 68.53 / 68.30 deg | 39.2 / 39.2 kHz |
-| 50 uA | 83.94 / 83.94 deg | 88.86 / 88.89 deg | 77.83 / 77.77 deg | 122 / 122 kHz |
-| 100 uA | 83.55 / 83.55 deg | 89.11 / 89.19 deg | 77.02 / 76.98 deg | 310 / 310 kHz |
-| 200 uA | 78.77 / 78.78 deg | 85.46 / 85.40 deg | 71.64 / 72.00 deg | 973 / 972 kHz |
-| 1 mA | 86.65 / 86.66 deg | 89.41 / 89.45 deg | 82.35 / 82.29 deg | 1.373 / 1.365 MHz |
-| 5 mA | 89.54 / 89.53 deg | 91.58 / 91.58 deg | 86.64 / 86.60 deg | 1.362 / 1.321 MHz |
+The DC chain finds each block's operating point without the whole regulator. The pass array with
+the sac is swept against the gate voltage, the follower against its fol current and the ea against
+its input with its output held at the gate voltage. The gate voltage is where the array carries
+the load, the divider, the follower and the sac, and the ea's balance input then gives
+VOUT = V_FB* / beta. The chain repeats until VOUT, aux and fol settle. It must land within 1 mV of
+the whole regulator's operating point on VOUT and VFB and within 5 mV on GATE, or the run fails.
+In the whole run it lands within 0.1 mV on VOUT, VFB, GATE and SENSE at every load and corner,
+within 0.12 mV on fol while fol carries current, and within 2.3 mV on aux. From 1 mA up the sac has moved its whole tail into aux, fol carries no
+current and its voltage is set by nothing, so the model prints fol as floating. A load that the
+pass array cannot carry fails the run.
 
-The model lists the poles and zeros below 100 MHz at each load. From 50 to 200 uA at every corner,
-and at zero load at tt and ff_hot, the sac's inner loop puts a right-half-plane pole between 28 Hz
-and 2 kHz into the opened loop (the closed loop is stable, doc/notes/loop_inner_positive.md).
-From 1 mA the sac has moved its whole tail and every pole lies in the left half plane. The feed-forward capacitor of the divider puts a zero at 1.08 MHz
-(tt). Beside the network the model prints the textbook estimates, UGF = beta B gm1 / (2 pi Cc) and
-p2 = (gm_p + g_out) Cc / (2 pi C_out (Cc + C_G)), whose terms come from the same benches.
+### Loop gain
+
+The loop is broken at the ea's input, as the loop bench breaks it, and T(s) = -beta(s) v_out / v_fb.
+Every term is a node of the circuit:
+
+| Term | Equation |
+|---|---|
+| ea input pair | the tail follows VFB by (gm1 + s C_gs1) / Y_t, Y_t = g1 + g2 + g_tail + s C_tail, less the part that VREF's 10 kOhm source gives back through C_gs2; i1 = gm1 v - g1 v_t, i2 = -g2 v_t |
+| pull-up mirror | gm5 (i1 - s C_gd1 v) / (g_d1 + s C_d1) into GATE |
+| pull-down mirror | n3 = gm6 i2 / ((g_d2 + s C_d2)(g_n3 + s C_n3)), sunk from GATE by M8B under the cascode M8 (node sv, with C4 to VIN) and by M17 under M16 |
+| C2 current buffer | C2 from VOUT into sf, the source of M16: Y_sf = G16 + gds17 + s (C2 + C_sf); below G16 / C2 it adds s C2 to the Miller capacitance without a feed-forward zero |
+| GATE node | (g_G + s C_G + s C_GO) v_g - (s C_GO + G16 s C2 / Y_sf) v_o = i_up - i_sink - i_buffer |
+| VOUT node | (gm_p - s C_GO) v_g + (g_O + s C_O + s C_GO + Y_C2 + Y_f + Y_div + Y_det) v_o = i_C2; C_GO is C1 with the pass array's gate-drain capacitance, whose feed-forward gives the right-half-plane zero gm_p / C_GO |
+| follower | Y_f = gds21 + gm21 (1 - a / (1 + s tau)) + g20 (1 - a), a = g20 / (g20 + g_sink): above the gate filter's corner 1 / (2 pi tau) VOUT sees gm21 |
+| divider | beta(s) = Y_top / (Y_top + G_bottom + s C_tap + Y_in), Y_top = G_top + s C_ff, Y_in the ea's input admittance |
+| droop detector | C3 in series with the diode at pg: Y_det = s C3 Y_pg / (Y_pg + s C3) |
+| sac inner loop | aux = G_sac (tap - VTH), tap = -gm_sense R_sense v_g / (1 + s R_sense C_tap), VTH = beta(s) v_o / 3; aux sinks gm11 aux / Y_aux from the tail, whose current reaches GATE through the OTA's common-mode imbalance, and the fol current it takes moves the follower |
+
+T(s) is kept as a ratio of polynomials in factored form (guest_rail/rational.py), so its poles
+and zeros come out as roots. Each root is named after the capacitance it moves with most, read
+by raising each capacitance by 1 % in turn. The model prints every pole and zero below 100 MHz
+with its phase at the unity-gain crossing, and the phase of each term, poles and zeros of one
+name added. Those phases add up to the phase margin exactly.
+
+Phase of each term at the unity-gain crossing, tt, nominal devices (run, bench model, extracted
+core). The rows add up to the phase margin less 180 deg. The ea and sac small nodes are the
+mirrors (d1, d2, n3), the tail, the cascode node sv, aux, the sense tap, the droop detector, C1's
+right-half-plane zero and the roots above 100 MHz; their poles lie between 1 and 30 MHz and are
+printed one by one in the model's log.
+
+| Term | 0 | 50 uA | 100 uA | 200 uA | 1 mA | 5 mA |
+|---|---|---|---|---|---|---|
+| Crossing | 39.1 kHz | 121 kHz | 303 kHz | 861 kHz | 1.36 MHz | 1.31 MHz |
+| Dominant pole, GATE with C1 + C2 | -90.1 | -90.1 | -90.0 | -90.0 | -90.0 | -90.0 |
+| Output node, VOUT | -24.9 (164 kHz, Q 0.55) | -22.4 (523 kHz) | -24.8 (1.05 MHz) | -29.9 (2.19 MHz, Q 0.81) | -19.8 (7.2 MHz) | -2.9 (26 MHz) |
+| C2 buffer zero | +16.5 (132 kHz) | +22.1 (296 kHz) | +23.2 (708 kHz) | +25.3 (1.82 MHz) | +24.6 (2.96 MHz) | +11.5 (2.9 MHz, pole 5.8 MHz) |
+| Follower filter, pole and zero | -9.1 (16 and 24 kHz) | -0.5 | 0.0 | 0.0 | 0.0 | 0.0 |
+| Divider feed-forward, pole and zero | +2.1 | -0.1 | -0.5 | -1.4 | -1.7 | -1.7 |
+| ea and sac small nodes | -4.8 | -4.3 | -4.4 | -3.8 | -6.4 | -6.2 |
+| Phase margin | 69.7 | 84.7 | 83.4 | 80.2 | 86.7 | 90.8 |
+
+The output node sets the margin at every load up to 1 mA, and the zero of the C2 buffer gives
+most of it back, because above G16 / C2 the Miller current of C2 stops growing and the loop gain
+flattens. At zero load the follower's gate filter, with its pole and zero just below the 39 kHz
+crossing, takes 9 deg more, which is why zero load has the least margin at tt. Below 200 uA the
+sac's inner loop turns the dominant pole into a right-half-plane pole at 46 to 205 Hz, so the
+loop gain starts at -180 deg and rises to -90 deg; at the crossing it is the same -90 deg. At
+5 mA the output pole has moved to 26 MHz and the margin is set by the dominant pole alone.
+
+Phase margin, loop bench against equations, nominal devices (run, bench model, extracted core):
+
+| Load | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 | 68.84 / 69.70 deg | 70.25 / 71.14 deg | 68.53 / 69.21 deg |
+| 50 uA | 83.94 / 84.68 deg | 88.86 / 89.50 deg | 77.83 / 78.58 deg |
+| 100 uA | 83.54 / 83.39 deg | 89.11 / 88.84 deg | 77.02 / 77.25 deg |
+| 200 uA | 78.77 / 80.20 deg | 85.46 / 85.33 deg | 71.64 / 74.27 deg |
+| 1 mA | 86.65 / 86.71 deg | 89.41 / 89.86 deg | 82.35 / 82.52 deg |
+| 5 mA | 89.54 / 90.77 deg | 91.58 / 92.63 deg | 86.64 / 88.00 deg |
+| largest difference | 1.43 deg | 1.06 deg | 2.63 deg |
+
+The equations agree with the transistors within 2.63 deg at every load and corner, against the
+5 deg of the model_pm_agreement row; the aim of 2 deg is missed at ff_hot 200 uA (2.63 deg) only.
+The unity-gain frequency agrees within 3 % except near the sac's threshold at 200 uA, where the
+equations read it 10 to 12 % low. Above about 5 MHz the transistors have more phase lag than the
+equations (mostly from the coupling capacitances of the ea's small nodes, which the equations take
+to ground), so the equations read the gain margin 0.6 to 3.9 dB high; the gain-margin row is
+judged on the loop bench alone. The attempts that brought the agreement here are in
+doc/notes/model_equations.md.
+
+![Loop gain, equations against transistors](plots/model_bode.png)
+
+Loop gain at zero load, 200 uA and 5 mA, tt, the loop bench (solid) against the equations
+(dashed) (`make model`, bench model, extracted core).
+
+### Output error and regulation
+
+The output error is written from the same parameters:
+
+    VOUT = (VREF + V_os) / beta,   sigma_VOUT^2 = (sigma_os / beta)^2 + (VOUT sigma_beta)^2
+
+V_os is the ea's systematic input offset at each load from the DC chain, which holds its finite
+gain as well. sigma_os adds each device's threshold shift sigma_Vt = A_vt / sqrt(W L) from the
+kit, carried as gm sigma_Vt to GATE by the mirror gains and divided by the ea's transconductance.
+sigma_beta = (1 - beta) sqrt(sigma_top^2 + sigma_bottom^2) comes from the res_high_po sheet and
+head coefficients of the divider's units. model_vout_error takes the load where
+|VOUT - 1.2 V| + 3 sigma is largest. Load regulation integrates the closed-loop output resistance
+over the six loads, and line regulation is VOUT per volt of VIN with the loop closed, which VIN
+reaches through the pass array, the devices from GATE to VIN, C4, the input devices, M6 and the
+sense unit.
 
 DC figures of the model (run, bench model, extracted core, nominal devices unless stated):
 
@@ -106,38 +191,45 @@ DC figures of the model (run, bench model, extracted core, nominal devices unles
 |---|---|---|---|
 | ea input offset, systematic, zero load | 0.69 mV | -2.54 mV | 3.51 mV |
 | ea input offset, systematic, 5 mA | -4.80 mV | -5.39 mV | -4.96 mV |
-| ea input offset, 1 sigma, from the kit's threshold mismatch | 4.71 mV | 4.66 mV | 4.85 mV |
-| VOUT, 1 sigma, every device of every block | 6.30 mV | 6.23 mV | 6.49 mV |
-| Divider ratio error | 0 % | 0 % | 0 % |
-| VOUT from zero load to 5 mA (DC chain) | -7.3 mV | -3.8 mV | -11.3 mV |
-| Line regulation, zero load | 7.4 mV/V | 8.6 mV/V | 6.8 mV/V |
-| Line regulation, 5 mA | 4.0 mV/V | 4.9 mV/V | 3.6 mV/V |
-| Supply rejection at 100 kHz, 5 mA | 27.1 dB | 24.9 dB | 29.1 dB |
+| ea input offset, 1 sigma: input pair, pull-up mirror, pull-down mirror | 0.77, 3.04, 3.51 mV | 0.77, 3.01, 3.45 mV | 0.77, 3.14, 3.60 mV |
+| ea input offset, 1 sigma, all | 4.70 mV | 4.64 mV | 4.83 mV |
+| VOUT, 1 sigma, with the divider ratio (0.49 mV) | 6.29 mV | 6.21 mV | 6.46 mV |
+| VOUT at zero load and 5 mA (DC chain) | 1.2009 / 1.1936 V | 1.1966 / 1.1928 V | 1.2047 / 1.1934 V |
+| Output error, worst load plus 3 sigma (model_vout_error) | 1.65 % | 2.00 % | 2.01 % |
+| Load regulation, output resistance integrated over the six loads | 12.7 mV | 6.7 mV | 18.5 mV |
+| Output resistance, closed loop, zero load / 5 mA | 80 / 0.10 Ohm | 84 / 0.10 Ohm | 114 / 0.12 Ohm |
+| Line regulation, zero load / 5 mA | 7.7 / 4.1 mV/V | 8.7 / 4.8 mV/V | 7.5 / 3.8 mV/V |
+| Supply rejection at 100 kHz, 5 mA | 26.7 dB | 24.6 dB | 28.6 dB |
 
-The output error row takes, at the load where it is largest, the distance of the DC chain's VOUT
-from 1.2 V plus 3 sigma. The mismatch sigma comes from each device's threshold coefficient in the
-kit (a threshold shift acts as gm dVt across the device) and each poly resistor's sheet
-coefficient, carried to VOUT through the closed loop; the ea contributes almost all of it. The
-transistor vout_error row, with 20 samples a supply end, reached 1.20 %. The model also integrates
-its small-signal output resistance over the six loads (load_regulation_mv, 12.3 mV at tt), which
-overstates the fall because the output resistance changes fastest below 50 uA, where the loads
-are far apart. The model's supply rejection at 100 kHz is within 0.4 dB of the psrr bench at every corner (27.1 against 27.4 dB at tt, 24.9 against 25.3 dB at ss_cold, 29.1 against 29.3 dB at ff_hot).
+The integrated output resistance overstates the fall from zero load to 5 mA, which the DC chain
+gives as 7.3 mV (tt), 3.8 mV (ss_cold) and 11.3 mV (ff_hot), because the resistance changes fastest
+below 50 uA, where the loads are far apart. A DC run of the whole regulator at tt (VIN 1.79 and
+1.81 V, a scratch deck outside the project) gave 7.4, 6.5, 5.4, 4.3, 3.9 and 4.0 mV/V of line
+regulation at the six loads, against 7.7, 7.8, 7.3, 6.5, 4.0 and 4.1 mV/V from the equations. The
+supply rejection is within 0.7 dB of the psrr bench at every corner (27.4, 25.3 and 29.3 dB). The
+transistor vout_error row, with 20 samples a supply end, reached 1.20 %.
 
-Output noise at 5 mA, 100 Hz to 100 kHz (run, bench model, extracted core): each block's short-circuit noise current at
-each port, from its own .noise run with the ports held, is carried to VOUT through the closed loop
-and the ports are taken as uncorrelated. The bench's own source resistances (10 kOhm on VREF,
-0.5 Ohm on VIN, 1 kOhm on EN) are left out, because they are yours.
+### Noise
+
+Each block's short-circuit noise current at each port comes from its own .noise run with the
+ports held. A current at GATE reaches VOUT through the closed-loop transimpedance from GATE, one at
+VOUT through the closed-loop output impedance, and one into the divider's tap as a voltage
+i / Y_tap in series with the ea's input. Since the ea's GATE noise current over its
+transconductance is its input noise, that noise reaches VOUT by 1 / beta within the loop's
+bandwidth. The ports are taken as uncorrelated. Ports on the bias lines, aux, fol, EN, VREF and
+VIN are not carried, and the model lists them. A check fails the run unless the divider's noise
+at VOUT at 1 kHz is within a factor of 2 of sqrt(4 k T R_tap) / beta.
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ea (flicker of the input pair and mirrors, mostly) | 48.0 uVrms | 48.6 uVrms | 47.9 uVrms |
-| fb_divider (res_high_po thermal noise) | 20.3 uVrms | 19.2 uVrms | 20.8 uVrms |
-| bias | 2.2 uVrms | 1.5 uVrms | 2.8 uVrms |
-| sac | 0.48 uVrms | 0.35 uVrms | 0.62 uVrms |
-| pass array, follower | below 0.04 uVrms | below 0.04 uVrms | below 0.04 uVrms |
-| total | 52.2 uVrms | 52.3 uVrms | 52.3 uVrms |
+| ea (flicker of the input pair and mirrors, mostly) | 47.9 uVrms | 48.6 uVrms | 47.8 uVrms |
+| fb_divider (res_high_po thermal noise) | 19.3 uVrms | 18.2 uVrms | 19.7 uVrms |
+| pass array, follower, sac | below 0.04 uVrms | below 0.04 uVrms | below 0.04 uVrms |
+| total | 51.7 uVrms | 51.9 uVrms | 51.7 uVrms |
 
-The density is 476 nV per root hertz at 1 kHz (tt).
+Output noise at 5 mA, 100 Hz to 100 kHz (run, bench model, extracted core). The density is 475 nV
+per root hertz at 1 kHz (tt). The divider's noise at VOUT at 1 kHz is 61.1 nV per root hertz
+against 57.6 from 4kTR (tt).
 
 ## Curves
 
@@ -158,8 +250,9 @@ open loop, and the closed loop is stable (doc/notes/loop_inner_positive.md).
 
 ![Model against transistors](plots/model_loop.png)
 
-Phase margin and unity-gain frequency against load at tt, the loop bench against the model
-(`make model`, bench model, extracted core). The two agree within 0.02 deg and 3 %.
+Phase margin and unity-gain frequency against load at tt, the loop bench against the model's
+equations (`make model`, bench model, extracted core). The margins agree within 1.43 deg, and the
+unity-gain frequencies within 3 % except at 200 uA, where the equations read 11 % low.
 
 ![Supply rejection](plots/psrr.png)
 

@@ -24,13 +24,13 @@ Section, figure and table numbers in the second column refer to the paper above.
 | Efficiency | 60 % at 25 uA and 70 % or more from 50 uA (Section 3, Figure 8) | Not measured | No bench | No row asks for it. VOUT over VIN alone bounds it at 61 to 75 % over the specification's supply range, against 83 % for 1.0 V from 1.2 V. |
 | Phase margin | Above 60 deg at very low load and above 90 deg at high load (Section 3, Figure 6) | 67.9 deg worst over 0, 50, 100 and 200 uA, 1 mA and 5 mA (ff_hot, zero load), and 86.4 deg or more at 5 mA. 67.5 deg worst at the ten loads between them (ff_hot, 250 uA). | Whole run, bench loop, 10 mismatch samples at every corner and load, extracted core | Zero load is the worst case in both designs. ff_hot is the worst corner because the array's weak-inversion gm falls with temperature while the constant-gm bias holds the ea's gm1. |
 | Gain margin | Not given | 13.8 dB worst over sixteen loads (ff_hot, 500 uA) | Whole run, bench loop, 10 mismatch samples, extracted core | A row of the project's own, added when the divider pole cut it to 6 dB (compensation capacitor row). |
-| Model against transistors, phase margin | Not given | Within 0.02 deg of the loop bench at tt and 0.24 deg worst (ff_hot) over the six loads | Whole run, bench model: the Python model fed by the blocks' own benches, beside the loop bench, extracted core | The specification asks for a model of the loop. The paper has none. |
+| Model against transistors, phase margin | Not given | Within 1.43 deg of the loop bench at tt and 2.63 deg worst (ff_hot, 200 uA) over the six loads | Bench model at each corner: the model's equations fed by the blocks' own benches, beside the loop bench, extracted core | The specification asks for a model of the loop. The paper has none. |
 | Undershoot | Not given. The paper shows no load transient. | On a 0 to 5 mA step with 1 us edges from a settled zero load, 193.6 mV at tt and 197.4 mV worst (ff_hot). 217.1 mV with ss devices at 1.6 V and 105 C. 245.9 mV on a step 30 us after EN rises (ss_cold). | Whole run, benches step and step_wake, extracted core | The specification's 200 pF meets a 5 mA/us edge, and the sac moves only past about 194 uA, so the array must follow within about 0.15 us (note *Undershoot: capacitive coupling alone cannot move GATE far enough*). Of the steps from a settled state the 105 C cases are the worst, because the droop boost's weak-inversion slope is shallowest hot. The step after wake-up is worst cold, while the boost's detector recovers (about 40 us at ss_cold). |
 | Droop boost | None | C3 (about 3.9 pF) couples VOUT into a weak-inversion pfet_01v8_lvt mirror (L=2) biased from VIN, whose current grows e-fold per 35 mV of fast droop. A dead zone of twice its idle current keeps its pull-down on GATE off at rest. | Step bench at each corner while it was designed (schematic), then every whole run | With capacitive coupling alone the step gave 284.1 mV at tt and 298.3 mV at ff_hot (bench step, schematic), because the array in moderate inversion needs GATE to move 240 mV or more to reach 1 mA. A standard pfet_01v8 detector needed 0.77 V of VSG at 0.1 uA at ff_hot and never acted, and at L=0.5 DIBL closed the dead zone at ff_hot. |
 | Settling | Not given. The paper has no enable and no load transient. | Wake-up from EN to within 2 % at 1 mA in 2.19 us at tt and 4.07 us worst (ss_cold). Ringing 1 us after the 5 to 0 mA release is 0.40 % worst (ff_hot, 20 uA probe). | Whole run, benches wake and step, extracted core | The specification's wake-up row, because the domain goes in and out of sleep. |
-| Line and load regulation | Not given | From 1.6 to 1.98 V, VOUT rises 3.9 to 4.9 mV at zero load and 2.4 to 2.9 mV at 5 mA. From 0 to 5 mA it falls 9.9 mV at tt with nominal devices, and 2.8 to 19.0 mV over every corner, supply end and sample. | Whole run, bench vout, read from the VOUT values that the bench prints at both supply ends with the same mismatch seed, extracted core. The model gives 11.2 mV/V at zero load and 6.4 mV/V at 5 mA for the line, and 9.9 mV for the load (tt, whole run, bench model). | The specification bounds both only through the 3 % output error. |
+| Line and load regulation | Not given | From 1.6 to 1.98 V, VOUT rises 3.9 to 4.9 mV at zero load and 2.4 to 2.9 mV at 5 mA. From 0 to 5 mA it falls 9.9 mV at tt with nominal devices, and 2.8 to 19.0 mV over every corner, supply end and sample. | Whole run, bench vout, read from the VOUT values that the bench prints at both supply ends with the same mismatch seed, extracted core. The model's equations give 7.7 mV/V at zero load and 4.1 mV/V at 5 mA for the line, and 12.7 mV for the load from its integrated output resistance (tt, bench model). | The specification bounds both only through the 3 % output error. |
 | Supply rejection | Not given | 23.3 dB worst at 100 kHz and 5 mA (ss_cold), and 41.7 dB worst at 1 kHz | Whole run, bench psrr, extracted core | A specification row. |
-| Output noise | Not given | 53.8 uVrms at tt and 54.3 uVrms worst (ff_hot) from 100 Hz to 100 kHz at 5 mA, most of it the ea's flicker noise | Whole run, bench model: each block's .noise carried to VOUT by the model, extracted core | A stretch row of the specification. |
+| Output noise | Not given | 51.7 uVrms at tt and 51.9 uVrms worst (ss_cold) from 100 Hz to 100 kHz at 5 mA, most of it the ea's flicker noise | Bench model at each corner: each block's .noise carried to VOUT by the model's equations, extracted core | A stretch row of the specification. |
 | Disabled current at 105 C | Not given. The paper has no enable and states no temperature. | 0.037 uA with tt devices and 0.24 uA worst (ff devices, 1.98 V) | Whole run, bench off, extracted core | Reported by the specification. Leakage at 105 C is also why the array uses L=0.18 (load range row). |
 | Area | Not given beyond the die picture (Section 3, Figure 9) | 0.145 mm2, of which the output capacitor bank is 0.126 mm2 | Whole run, bench area: drawn boxes of ea, sac and follower and device outlines of the schematic parts | The MIM output capacitor dominates (output capacitor row). |
 | Corners, temperature and mismatch | None. Figure 7 is at V_CC = 1.20 V, and no temperature, process corner, supply range or mismatch is stated (Section 3). | tt, ss_cold and ff_hot with resistors and capacitors skewed with the devices, -40 to 105 C, 10 mismatch samples at every loop load and 20 at each supply end of vout, and five corner crossings outside CI | Whole run, and `make crossings` for the crossings, extracted core | The specification's range and its sign-off rules. |

@@ -31,3 +31,9 @@ compares the stamp of one pfet unit, forward and reversed, with ngspice's AC adm
 10 MHz; both agree within 0.01 % of the largest entry. The sac's port admittances then agree
 within 1 %, and the same tt run gives 82.91 against 82.90 deg at 100 uA and 77.94 against
 77.92 deg at 200 uA, 0.02 deg at most over the six loads.
+
+The model has since become its equations (doc/notes/model_equations.md) and the network with its
+stamp test has left the project. The equations find each device by its gate net and the two nets
+of its channel in either order, and take the intrinsic capacitances about the device's own source
+when the reported vds is negative, as the stamp did; tests/test_model.py checks that a device with
+drain and source swapped is found and that its gate capacitance lands on its source node.
