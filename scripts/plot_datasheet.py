@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Guest-rail datasheet curves"""
 
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from guest_rail import measure, post  # noqa: E402
 from guest_rail.measure import MeasureError  # noqa: E402
-from guest_rail.measure import spice_number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
@@ -55,13 +53,10 @@ def read(run, raw):
 
 def deck_param(run, name):
     """Last value the run's deck gives a .param, as signoff wrote it."""
-    values = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)", (run / "run.sp").read_text(), re.MULTILINE | re.IGNORECASE)
-    if not values:
-        fail(f"{run.relative_to(ROOT)}/run.sp sets no {name}")
     try:
-        return spice_number(values[-1])
-    except MeasureError:
-        fail(f"{values[-1]} in a run deck is not a number")
+        return measure.deck_param(run / "run.sp", name)
+    except MeasureError as error:
+        fail(str(error))
 
 
 def psrr_load(run, settings):
