@@ -317,8 +317,9 @@ with its curve.
 The corner crossings (ss at 105 C, ff at -40 C, ff at 1.6 V, passives against transistors) ran
 once for each block bench and for step, vout, wake and loop (sixteen loads) outside CI, with the
 drawn blocks extracted (``make crossings``, doc/crossings.md); every row they feed was met. The
-model bench ran at the same five crossings afterwards: 0.32 deg of phase-margin difference at
-most, 58.6 uVrms of output noise and a model output error of 2.66 % at most. With the redrawn ea, the wake,
+model bench, as its equations, ran at the same five crossings afterwards: 3.84 deg of
+phase-margin difference at most (ss, 105 C, RC high, 200 uA), 56.1 uVrms of output noise and a
+model output error of 2.13 % at most. With the redrawn ea, the wake,
 en_toggle, line_fall, step_wake and ea_block benches ran once more at the five crossings: the
 locked wake_up row held (6.73 us worst), the three rows in signoff/pending missed there too, and
 one new case was left unmended and listed in doc/crossings.md (at ss, -40 C, RC low, VOUT is 3.8 %
@@ -348,10 +349,12 @@ signoff/guest_rail.toml model`` at each corner with the extracted core; the test
      - serious
      - guest_rail/model.py is the GATE and VOUT node equations with one function a block, fed
        by gm, gds and capacitances of named devices from each block's .op. The network, its
-       stamps and their tests left the product. Each pole and zero is named and printed with its
-       phase at the crossing (doc/notes/model_equations.md).
+       stamps and their tests left the product; the netlist reader stays, because the area
+       estimate and the lookup of each block's devices read the leaf netlists through it. Each
+       pole and zero is named and printed with its phase at the crossing
+       (doc/notes/model_equations.md).
      - model_pm_agreement on the equations: 1.43, 1.06 and 2.63 deg (tt, ss_cold, ff_hot, run),
-       against 5 deg.
+       against 5 deg; 3.84 deg at most at the five crossings (doc/crossings.md).
    * - M2
      - The worst crossing taken as the last or first, the gain margin as max() or at -190 deg,
        settling at the first entry and every post function all passed the 35 tests.

@@ -65,19 +65,24 @@ which run only at the three locked corners in CI.
 
 ## Model
 
-The model bench (`scripts/crossings.sh model`) ran once at each of the five crossings on
-2026-12-25, after the other benches above, with the same netlists. It simulates its blocks and the
-loop bench at the six locked loads itself, so each line compares the model with the transistors
-at that crossing. Every row it feeds was met, and the divider's noise check passed where it was in
-place (ff at 1.6 V: 65.7 against 60.2 nV per root hertz from 4kTR). Nothing needed mending.
+The model bench (`scripts/crossings.sh model`) ran once at each of the five crossings with the
+model as its equations, with the drawn ea, sac and follower extracted. It simulates its blocks and
+the loop bench at the six locked loads itself, so each line compares the equations with the
+transistors at that crossing. Every row it feeds was met, and the divider's noise check passed at
+each. The largest differences fall at 200 uA at 105 C, where the equations read the margin high,
+as at ff_hot (doc/notes/model_equations.md). Nothing needed mending.
 
 | Crossing | pm_error_deg | noise_uvrms | model vout_error_pct |
 |---|---|---|---|
-| ss, 1.6 V, 105 C, RC high | 0.324 | 58.07 | 2.182 |
-| ff, 1.98 V, -40 C, RC low | 0.164 | 49.90 | 1.958 |
-| ff, 1.6 V, 105 C, RC low | 0.237 | 54.31 | 2.171 |
-| ss, 1.6 V, -40 C, RC low | 0.143 | 49.35 | 1.837 |
-| ff, 1.98 V, 105 C, RC high | 0.314 | 58.56 | 2.656 |
+| ss, 1.6 V, 105 C, RC high | 3.841 | 55.80 | 1.818 |
+| ff, 1.98 V, -40 C, RC low | 1.177 | 47.87 | 1.684 |
+| ff, 1.6 V, 105 C, RC low | 1.914 | 52.03 | 1.793 |
+| ss, 1.6 V, -40 C, RC low | 1.266 | 47.89 | 2.008 |
+| ff, 1.98 V, 105 C, RC high | 3.423 | 56.07 | 2.129 |
+
+At the three crossings at 105 C the largest difference is at 200 uA: 78.21 against 74.37 deg (ss,
+RC high), 74.79 against 72.88 deg (ff, 1.6 V) and 76.44 against 73.02 deg (ff, RC high), equations
+against transistors.
 
 ## Transition benches with the redrawn ea
 
