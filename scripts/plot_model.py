@@ -63,6 +63,7 @@ def plot_bode(record):
     phase.set_ylabel("Phase of T (deg)")
     phase.set_xlabel("Frequency (Hz)")
     phase.set_ylim(-360, 90)
+    phase.set_xlim(1.0, 1e8)
     for axes in (magnitude, phase):
         axes.grid(True, which="both", alpha=0.3)
     figure.suptitle(f"Loop gain, equations against transistors, {record['corner']}", fontsize=9)

@@ -167,7 +167,9 @@ doc/notes/model_equations.md.
 ![Loop gain, equations against transistors](plots/model_bode.png)
 
 Loop gain at zero load, 200 uA and 5 mA, tt, the loop bench (solid) against the equations
-(dashed) (`make model`, bench model, extracted core).
+(dashed) (`make model`, bench model, extracted core). At 200 uA the transistors' loop gain starts
+at -180 deg and the equations' at 0 deg: the sac's inner loop is just above unity gain in the one
+and just below it in the other. From about 3 kHz up the two agree.
 
 ### Output error and regulation
 
@@ -280,8 +282,8 @@ is why wake_zero_load misses there (Open items).
 ![Output noise](plots/model_noise.png)
 
 Output noise density at 5 mA, tt, total and by block (`make model`, bench model). The ea's flicker
-noise dominates the whole band; the divider's thermal floor of 65 nV per root hertz comes within
-a factor of 1.6 of it at 100 kHz.
+noise dominates the whole band; the divider's thermal floor of 61 nV per root hertz comes within
+a factor of 1.5 of it at 100 kHz.
 
 ## Operation
 
