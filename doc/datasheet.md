@@ -90,8 +90,9 @@ the load, the divider, the follower and the sac, and the ea's balance input then
 VOUT = V_FB* / beta. The chain repeats until VOUT, aux and fol settle. It must land within 1 mV of
 the whole regulator's operating point on VOUT and VFB and within 5 mV on GATE, or the run fails.
 In the whole run it lands within 0.1 mV on VOUT, VFB, GATE and SENSE at every load and corner,
-within 0.12 mV on fol while fol carries current, and within 2.3 mV on aux. From 1 mA up the sac has moved its whole tail into aux, fol carries no
-current and its voltage is set by nothing, so the model prints fol as floating. A load that the
+within 0.12 mV on fol while fol carries current, and within 2.3 mV on aux. From 1 mA up the sac
+has moved its whole tail into aux, fol carries no current and its voltage is set by nothing, so
+the model prints fol as floating. A load that the
 pass array cannot carry fails the run.
 
 ### Loop gain
@@ -157,11 +158,11 @@ Phase margin, loop bench against equations, nominal devices (run, bench model, e
 
 The equations agree with the transistors within 2.63 deg at every load and corner, against the
 5 deg of the model_pm_agreement row; the aim of 2 deg is missed at ff_hot 200 uA (2.63 deg) only.
-The unity-gain frequency agrees within 3 % except near the sac's threshold at 200 uA, where the
+The unity-gain frequency agrees within 5 % except near the sac's threshold at 200 uA, where the
 equations read it 10 to 12 % low. Above about 5 MHz the transistors have more phase lag than the
 equations (mostly from the coupling capacitances of the ea's small nodes, which the equations take
-to ground), so the equations read the gain margin 0.6 to 3.9 dB high; the gain-margin row is
-judged on the loop bench alone. The attempts that brought the agreement here are in
+to ground), so the equations read the gain margin up to 3.0 dB high (and 0.8 dB low at 100 uA,
+ss_cold); the gain-margin row is judged on the loop bench alone. The attempts that brought the agreement here are in
 doc/notes/model_equations.md.
 
 ![Loop gain, equations against transistors](plots/model_bode.png)
@@ -254,7 +255,7 @@ open loop, and the closed loop is stable (doc/notes/loop_inner_positive.md).
 
 Phase margin and unity-gain frequency against load at tt, the loop bench against the model's
 equations (`make model`, bench model, extracted core). The margins agree within 1.43 deg, and the
-unity-gain frequencies within 3 % except at 200 uA, where the equations read 11 % low.
+unity-gain frequencies within 4 % except at 200 uA, where the equations read 11 % low.
 
 ![Supply rejection](plots/psrr.png)
 
