@@ -280,11 +280,12 @@ def parameters(points, wires):
     aliases = {"pass_array": {"drain_rail": "vout", "source_rail": "vin"}}
     found = {cell: Block(point, aliases.get(cell)) for cell, point in blocks.items()}
     wire = {net: sum(value for a, b, value in wires if net in (a, b)) for net in ("gate", "vfb", "vout", "aux", "fol")}
+    ea = ea_parameters(found["ea"])
     sac = sac_parameters(found["sac"], found["pass_array"], found["follower"])
-    sac["c_aux"] += found["ea"].capacitance("aux") + wire["aux"]
+    sac["c_aux"] += ea["c_aux"] + wire["aux"]
     sac["c_fol"] += wire["fol"]
     return {
-        "ea": ea_parameters(found["ea"]),
+        "ea": ea,
         "sac": sac,
         "pass": pass_parameters(found["pass_array"]),
         "follower": follower_parameters(found["follower"]),
@@ -338,17 +339,22 @@ def tail_admittance(ea):
     return (plain - (ea["gm2"] + Rational.s() * ea["c_gs2"]) * reference_pickup(ea)).named("tail")
 
 
+def gate_filter(follower):
+    """1 + s tau of the follower's gate filter, tau = (R_string + 1 / g_g) C_gf."""
+    return Rational.factor("filter", 1.0, follower["r_filter"] * follower["c_filter"])
+
+
 def follower_admittance(follower):
     """Y_f = gds21 + gm21 (1 - a / (1 + s tau)) + g20 (1 - a), a = g20 / (g20 + g_sink)."""
     share = follower["g20"] / (follower["g20"] + follower["g_sink"])
-    held = share / Rational.factor("filter", 1.0, follower["r_filter"] * follower["c_filter"])
+    held = share / gate_filter(follower)
     return follower["gds21"] + follower["gm21"] * (1 - held) + follower["g20"] * (1 - share)
 
 
 def follower_from_fol(follower):
     """Current drawn from VOUT per volt on fol: MF2 pulls the diode's gate g, gf follows it
     through the filter, and M20 and M21 both carry more: gm_f2 (gm21 / (1 + s tau) + g20) / (g20 + g_sink)."""
-    smoothed = follower["gm21"] / Rational.factor("filter", 1.0, follower["r_filter"] * follower["c_filter"])
+    smoothed = follower["gm21"] / gate_filter(follower)
     return follower["gm_f2"] * (smoothed + follower["g20"]) / (follower["g20"] + follower["g_sink"])
 
 
@@ -361,12 +367,12 @@ def ea_input(ea):
 
 
 def divider_gain(divider, c_tap, input_admittance):
-    """beta(s) = Y_top / (Y_top + G_bottom + s C_tap + Y_in), and the divider's admittance seen
-    from VOUT, with the tap loaded by its own capacitance and the ea's input."""
+    """beta(s) = Y_top / (Y_top + G_bottom + s C_tap + Y_in), the divider's admittance seen from
+    VOUT, and the tap's own admittance, with the tap loaded by its capacitance and the ea's input."""
     top = Rational.factor("ff", divider["g_top"], divider["c_ff"])
     bottom = divider["g_bottom"] + Rational.s() * c_tap + input_admittance
     whole = (top + bottom).named("divider")
-    return top / whole, top * bottom / whole
+    return top / whole, top * bottom / whole, whole
 
 
 def detector_admittance(ea):
@@ -407,7 +413,7 @@ def node_equations(model):
     c_g = ea["c_gate"] + array["c_gate"] + model["c_wire_gate"]
     c_o = ea["c_vout"] + array["c_vout"] + follower["c_vout"] + divider["c_vout"] + model["c_out"]
     c_tap = divider["c_vfb"] + model["c_wire_vfb"]
-    beta, divider_load = divider_gain(divider, c_tap, ea_input(ea))
+    beta, divider_load, tap = divider_gain(divider, c_tap, ea_input(ea))
 
     # ea outputs per volt at VFB and per ampere of tail sink
     sv = Rational.factor("sv", ea["g8"] + ea["gds8b"], ea["c_sv"])
@@ -442,8 +448,6 @@ def node_equations(model):
     into_gate["vin"] = into_gate["vin"] + ea["g8"] * s * ea["c4"] / sv
     into_gate["vin"] = into_gate["vin"] - into_gate["tail"] * tail_sink * aux_per_gate
     into_out["vin"] = into_out["vin"] - into_out["tail"] * tail_sink * aux_per_gate - fol_pull * aux_per_gate
-    tap = (Rational.factor("ff", divider["g_top"], divider["c_ff"]) + divider["g_bottom"] + s * c_tap
-           + ea_input(ea)).named("divider")
     return (gate_gate, gate_out, out_gate, out_out), (into_gate, into_out), beta, tap
 
 
@@ -855,7 +859,10 @@ def figures(simulator, instances, wires, cells, blocks, bias, divider, vdd, corn
         label = f"{load * 1e6:g}ua"
 
         # Loop: equations against transistors
-        equations = measure.loop_margins(LOOP_FREQUENCIES, loop_gain(model)(LOOP_FREQUENCIES))
+        if frequencies.size != LOOP_FREQUENCIES.size or not np.allclose(frequencies, LOOP_FREQUENCIES, rtol=1e-6):
+            raise MeasureError("the loop bench's frequencies are not those of the model (20 a decade, 1 mHz to 100 MHz)")
+        model_curve = loop_gain(model)(LOOP_FREQUENCIES)
+        equations = measure.loop_margins(LOOP_FREQUENCIES, model_curve)
         transistor = measure.loop_margins(frequencies, gain)
         errors.append(abs(equations["pm_deg"] - transistor["pm_deg"]))
         ea = model["ea"]
@@ -865,7 +872,7 @@ def figures(simulator, instances, wires, cells, blocks, bias, divider, vdd, corn
         print(f"model: load {load * 1e6:g} uA: gm1 {ea['gm1'] * 1e6:.3g} uS, gm_p {model['pass']['gm_p'] * 1e3:.3g} mS, "
               f"gm21 {model['follower']['gm21'] * 1e6:.3g} uS, G_sac {model['sac']['g_sac'] * 1e6:.3g} uS, "
               f"C1 {ea['c1'] * 1e12:.3g} pF, C2 {ea['c2'] * 1e12:.3g} pF, textbook UGF beta B gm1 / 2 pi (C1 + C2) "
-              f"{beta * 2 * ea['gm1'] / (2 * np.pi * (ea['c1'] + ea['c2'])):.4g} Hz")
+              f"{beta * ea['gm5'] / ea['gm3'] * ea['gm1'] / (2 * np.pi * (ea['c1'] + ea['c2'])):.4g} Hz")
         found = terms(model, equations["ugf_hz"])
         for term in found:
             if term["hz"] < 100e6:
@@ -878,7 +885,6 @@ def figures(simulator, instances, wires, cells, blocks, bias, divider, vdd, corn
         measure.report(f"ugf_transistor_hz_{label}", transistor["ugf_hz"])
         if equations["gm_db"] is not None:
             measure.report(f"gm_model_db_{label}", equations["gm_db"])
-        model_curve = loop_gain(model)(frequencies)
         record.setdefault("bode", []).append({
             "frequency": list(frequencies[::2]),
             "model_db": list(20 * np.log10(np.abs(model_curve[::2]))),
