@@ -207,10 +207,11 @@ DC figures of the model (run, bench model, extracted core, nominal devices unles
 The integrated output resistance overstates the fall from zero load to 5 mA, which the DC chain
 gives as 7.3 mV (tt), 3.8 mV (ss_cold) and 11.3 mV (ff_hot), because the resistance changes fastest
 below 50 uA, where the loads are far apart. A DC run of the whole regulator at tt (VIN 1.79 and
-1.81 V, a scratch deck outside the project) gave 7.4, 6.5, 5.4, 4.3, 3.9 and 4.0 mV/V of line
+1.81 V, a scratch deck outside the project, extracted core) gave 7.4, 6.5, 5.4, 4.3, 3.9 and 4.0 mV/V of line
 regulation at the six loads, against 7.7, 7.8, 7.3, 6.5, 4.0 and 4.1 mV/V from the equations. The
-supply rejection is within 0.7 dB of the psrr bench at every corner (27.4, 25.3 and 29.3 dB). The
-transistor vout_error row, with 20 samples a supply end, reached 1.20 %.
+supply rejection is within 0.7 dB of the psrr bench at every corner (27.4, 25.3 and 29.3 dB; run,
+bench psrr, extracted core). The transistor vout_error row, with 20 samples a supply end, reached
+1.20 % (run, bench vout, extracted core).
 
 ### Noise
 

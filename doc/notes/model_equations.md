@@ -20,7 +20,7 @@ buffer, the output node and the divider's feed-forward capacitor each move the p
 guest_rail/model.py now writes T(s) from the GATE and VOUT node equations, with the ea's mirrors,
 the C2 buffer, the follower, the divider, the droop detector and the sac's inner loop as
 sub-expressions of named device parameters. Each step below was judged on the .op data and the
-transistor loop of the model bench's own run folders at tt, ss_cold and ff_hot (a scratch script
+transistor loop of the model bench's own run folders at tt, ss_cold and ff_hot (extracted core) (a scratch script
 fed them to the equations; it is not part of the project). The figure is the largest
 phase-margin difference over the six loads.
 
@@ -40,7 +40,8 @@ which moves the loop gain below 3 kHz and not at the crossing. The third step is
 capacitance and made the agreement worse by itself; the fourth, which it needs, brought the 5 mA
 points from 1.5 to 2.1 deg down to 1.1 to 1.4 deg.
 
-The model bench run at every corner (bench model) then gave 1.43, 1.06 and 2.63 deg. The aim of
+The model bench run at every corner (bench model, extracted core) then gave 1.43, 1.06 and
+2.63 deg. The aim of
 2 deg is missed at ff_hot 200 uA, where the equations read the unity-gain frequency 11 % low and
 the margin 2.63 deg high. Zeroing the capacitances of one node at a time in a scratch copy of the
 former nodal network (not part of the project) showed that the phase lag above 5 MHz, which the
