@@ -10,8 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .measure import MeasureError
-from .measure import spice_number, sweep_axis
+from .measure import MeasureError, spice_number, sweep_axis
 from .netlist import POLY_RESISTOR, read as read_netlist, parse as parse_netlist
 
 ROOT = Path(__file__).resolve().parent.parent

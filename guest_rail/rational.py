@@ -32,9 +32,7 @@ class Rational:
         other = _rational(other)
         names = set(self.factors) | set(other.factors)
         common = {}
-        parts = []
-        for side in (self, other):
-            parts.append(side.polynomial)
+        parts = [self.polynomial, other.polynomial]
         for name in names:
             poly, a = self.factors.get(name, (None, 0))
             poly_b, b = other.factors.get(name, (None, 0))
