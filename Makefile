@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(shell cut -d: -f1 xschem/cells.txt)
 
-.PHONY: all venv generate netlist layout layout-plots pytest signoff sim model plots crossings mim-drawn test table clean
+.PHONY: all venv generate netlist layout layout-plots pytest signoff sim model plots crossings mismatch mim-drawn test table clean
 
 all: netlist
 
@@ -29,7 +29,7 @@ netlist:
 	scripts/netlist.sh
 
 # Drawn blocks (build/layout/BLOCK/BLOCK.mag)
-layout:
+layout: venv
 	scripts/layout.sh
 
 # Pictures of the drawn blocks (doc/plots/layout_BLOCK.png)
@@ -73,6 +73,12 @@ plots: venv netlist layout
 # Corner crossings outside CI (results in doc/crossings.md)
 crossings: venv netlist layout
 	scripts/crossings.sh
+
+# Transition benches with five mismatch samples at ss_cold and ff_hot, outside CI
+# (results in doc/notes/transitions_drawn.md)
+mismatch: venv netlist layout
+	mkdir -p build/signoff
+	scripts/mismatch.sh
 
 # Step soon after EN with the ea's capacitors at their drawn values, outside CI
 # (results in doc/notes/layout_mim_coupling.md)

@@ -46,11 +46,17 @@ let drop_mv = (vout_on_v - vout_at_rise_v) * 1e3
 let undershoot_mv = (vout_on_v - vout_min_v) * 1e3
 let overshoot_mv = (vout_max_v - vout_on_v) * 1e3
 let inrush_ma = -vsup_min_a * 1e3
+let sag_mv = (vout_at_rise_v - vout_min_v) * 1e3
+let rise_mv = (vout_max_v - vout_end_v) * 1e3
+let excursion_mv = max(sag_mv, rise_mv)
 echo "drop_mv = $&drop_mv"
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "recover_us = $&recover_us"
 echo "recovered = $&recovered"
 echo "inrush_ma = $&inrush_ma"
+echo "sag_mv = $&sag_mv"
+echo "rise_mv = $&rise_mv"
+echo "excursion_mv = $&excursion_mv"
 .endc
 .end

@@ -19,3 +19,10 @@ for block in "${blocks[@]}"; do
     cat "$out/magic.log"; echo "layout: no $block.mag written" >&2; exit 1
   fi
 done
+
+# Extract the error amplifier and print its wiring per small node
+if [[ " ${blocks[*]} " == *" ea "* ]]; then
+  echo "layout: extracting ea"
+  (cd "$root" && signoff extract signoff/ea.toml ea)
+  "$root/build/venv/bin/python" "$root/scripts/wiring.py" "$root/build/extracted/ea.spice"
+fi

@@ -1,162 +1,168 @@
-# Layout: ea redrawn with the replica, rise path, wake-up window and slew boost
+# Layout: ea drawn with local spines
 
-layout/ea.tcl draws every device of xschem/ea.sch as it now stands, including the supply-step
-replica and rise pull-up (M8, M8B, C4, MV1 to MV9, CV, MN1, MN2), the wake-up window (MW1 to
-MW8, MI1 to MI4, CW) and the slew boost (MSA1 to MSA7, MSB1 to MSB5, MSL, MSLB). The devices
-stand in five rows of guard-ringed groups, and the six MIM plates lie in two rows over them.
-The redraw also mends three faults of the former drawing. A seam between its two MIM columns
-ran through the droop-boost arrays (MB4, and MB3 partly under a plate). Each guard ring was
-tied by one contact at a corner, about 2.8 kOhm from VSS at the far side of the MB1/MB4 ring.
-GATE, sf, pg and VOUT each reached their MIM stacks through a single via2.
+layout/ea.tcl draws every device of xschem/ea.sch (77 devices), including the hold node hd
+(MH1, MH2, CH) and the tail boost (MT1, MT2). The devices stand in four rows of guard-ringed
+groups under six MIM plates. Each net leaves its devices on metal2 tracks inside its ring and
+reaches the other rows on one metal1 spine. Only VIN and VSS run on spines at the left edge.
+Every other spine is placed by the script in the nearest gap between rings, so the small
+nodes stay beside their devices. The script prints the spine of each net (`ea: spine ...`).
+
+## Device sizes
+
+The table `sizes` at the top of the script holds one line for each schematic device: type,
+width of one finger, length and fingers. A change of W, L or finger count is a one-line edit
+there. Arrays (MB1, MB2, MB3, MB4, MN2) repeat one unit, and dummies borrow the size of the
+device beside them. Parallel copies in MB6, MV7, MV9, MSA4, MSA6 and MSB4 are fingers of one
+device, and MW4 and MSL are two fingers of 6 um. LVS sums them into the schematic's W and m.
 
 ## Floor plan
 
-Rows are numbered from the bottom. Sources and drains drop to metal2 tracks below their row,
-and gates rise to tracks above it.
-Every track runs left to a metal1 spine, one for each of 30 nets, and the ports are labelled
-on the spines (VOUT on the metal3 between C2 and C1). Each guard ring encloses its row's
-tracks, so no metal1 wire crosses a ring. The one exception to the track rule is za and xb in
-row 2, described below.
+Rows are numbered from the bottom. Rows 1 to 3 are n-channel rows on VSS, and row 4 is the
+p-channel row on VIN. Sources and drains drop to tracks below their row, and gates rise to
+tracks above it. Tracks whose extents do not overlap share a level, so a row is only as tall
+as its busiest stretch.
 
-| Row | Body | Group, units left to right |
-|---|---|---|
-| 1 | VSS | DB1 MB4 MB4 MB1 MV1 MB1 MB4 MB4 DB2, all W=1.6 L=4 |
-| 1 | VSS | MW2 MV5 |
-| 1 | VSS | MI2 MI4 MW3 MW6 |
-| 1 | VSS | MW5 MW7 (lvt) |
-| 2 | VSS | M13 M18 MB7 MB5 MB6 (16 fingers) |
-| 2 | VSS | MV6 MV7 (2 fingers) |
-| 2 | VSS | MSA6 (8 fingers) MSA5 MSA7 MSB3 MSB5 MSB4 (32 fingers) MSLB |
-| 3 | VSS | tail mirror DT1 M11A M10 M9 M11B DT2 |
-| 3 | VSS | n3 mirror DM1 MSA2 M7A M8B M17 M7B MSB2 DM2 |
-| 3 | VSS | DN1 MN2 MN2 MN1 MN2 MN2 MN2 DN2 |
-| 4 | VSS | input pair DI1 M1A M2A M2B M1B DI2 |
-| 4 | VSS | M16 |
-| 4 | VSS | M8 (lvt) |
-| 4 | VSS | MW4 (2 fingers) MW8 MSL (2 fingers) CW |
-| 5 | VIN | MSA1 DL1 M5A M6A M3 M4 M6B M5B DL2 MSB1 |
-| 5 | VIN | detector DD1 MB3 MB3 MB2 MV2 MB3 MV3 MB2 MB3 MB3 DD2 |
-| 5 | VIN | MV4 |
-| 5 | VIN | M12 M14 M15 MW1 MI1 MI3 MSA3 MSA4 (8 fingers) MV8 MV9 (3 fingers) |
+| Row | Group | Units left to right | x (um) |
+|---|---|---|---|
+| 4 | slewp | MSA3 MSA4 (8 fingers) | 4.5 to 13.6 |
+| 4 | loads | MSA1 DL1 M5A M6A M3 M4 M6B M5B DL2 MSB1 | 15.1 to 47.7 |
+| 4 | enable | M14 M15 M12 | 52.2 to 57.3 |
+| 4 | windowp | MW1 MI1 MI3 MH1 | 63.7 to 70.8 |
+| 4 | detector | DD1 MB3 MB3 MB2 MV2 MB3 MV3 MB2 MB3 MB3 DD2 | 101.7 to 134.3 |
+| 4 | rise | MV4 MV8 MV9 (3 fingers) | 135.8 to 146.0 |
+| 3 | pair | DI1 M1A M2A M2B M1B DI2 | 4.5 to 41.1 |
+| 3 | follow | M16 M18 M13 M8 | 52.2 to 58.8 |
+| 3 | window | MI4 MI2 MW2 CW | 63.7 to 81.8 |
+| 3 | bias | DB1 MB4 MB4 MB1 MV1 MB1 MB4 MB4 DB2 | 99.2 to 144.8 |
+| 2 | mirror | DM1 MSA2 M7A M8B M17 M7B MSB2 DM2 | 4.5 to 33.6 |
+| 2 | steer | MW3 MW4 MW8 MW6 | 52.2 to 59.5 |
+| 2 | na | DN1 MN2 MN2 MN1 MN2 MN2 MN2 DN2 | 68.2 to 92.8 |
+| 2 | clamp | MB7 MB5 MB6 (16 fingers) MW5 | 99.2 to 117.6 |
+| 2 | hold | MH2 CH | 118.8 to 129.4 |
+| 2 | replica | MV5 MV6 MV7 MW7 | 130.6 to 141.5 |
+| 1 | tail | DT1 M11A M10 M9 M11B DT2 | 4.5 to 23.1 |
+| 1 | slewa | MSA7 MSA5 MSA6 (8 fingers) MSL | 24.6 to 46.0 |
+| 1 | slewb | MSB3 MSB4 (32 fingers) MSLB | 52.2 to 82.2 |
+| 1 | boost | MT1 MT2 | 83.4 to 88.5 |
 
-The input pair and its loads are as before. In the detector row, MB3, MB2 and the replica pair
-MV2 and MV3 share one centroid, and MV1 sits in the middle of the MB1/MB4 units, so the replica
-sees the same bias and the same gradient as the detector. M8B takes the place of the former M8
-in the n3 mirror, and MSA2 and MSB2 stand beside M7A and M7B. The parallel copies in MB6, MV7,
-MV9, MSA4, MSA6 and MSB4 are fingers of one device each, and MW4 and MSL (W=12) are two fingers
-of 6 um, so that row 4 is no taller than the pair. LVS sums the fingers into the schematic's W
-and unit count.
+The amplifier stands in one column at the left: loads over the pair, the n3 mirror below the
+pair and the tail mirror at the bottom. MSA1 and MSB1 end the load row and MSA2 and MSB2 end
+the mirror row, so the slew-boost nodes ya and xb leave both rows at the column's edges. The
+window and hold devices stand in a second column, with their p-channel half in row 4 directly
+over the n-channel half in row 3. The detector stands over its bias units, and the droop-boost
+mirrors, clamps and replica below them, in a third column.
 
-The leaks MSA7 and MSB5 (W=0.42 L=8) pull za and xb to VSS once the boost has released, and the
-wiring on these nodes sets how long that takes. In row 2 neither net has a track below the row.
-The diodes MSA5 and MSB3 reach za and xb on the tracks above through their gates, and each leak
-stands to the right of its diode with source and drain swapped in the script, so that its drain
-faces the diode's drain. The two drains are joined by a metal1 link 0.6 um under the devices.
-Only adjacent strips can share such a link, so if you reorder the group, keep each leak next to
-its diode. MSA6 leads the group to keep the za track above the row short. The gap below row 2
-is 1 um wider to make up for the two missing tracks. Without it C2 and CV, which are placed
-from the seam above row 3, come down onto the via2 of the bottom-plate ties below row 2
-(capm.8).
+Three gaps between the columns hold the local spines. The left edge holds VSS, VIN, ya and
+za. The gap at 46.5 to 51.7 um holds n3, xb, tail, GATE, sf, sv and w. The gap at 59 to 63 um
+holds d1, d2, wn, tw and enb, and the gap at 93 to 98.3 um holds vbn, pg, na, hd, bx and pv.
+bu and pu run at the right edge beside the rise and replica groups, and aux stays inside the
+tail group's gap. If you move a group, the spines follow, but a gap can fill up, in which case
+the script puts a spine in the next free gap and the track grows. Check the `ea: spine` lines
+after a change.
 
 ## Plates
 
-Each matched group lies wholly under one plate or under none. The check was made on the
-written GDS, with every unit's diffusion against every capm shape.
+Each matched group lies wholly under one plate or under none. The script checks this on
+every run, unit by unit against each capm rectangle, and stops with an error if a group is
+partly covered. It prints the result (`ea: group ... under ...`).
 
-| Plate | Size (um) | Top, bottom | Covers |
-|---|---|---|---|
-| C2 | 31 x 31 | sf, VOUT | tail mirror, M13 to MB6, MV6 and MV7 |
-| C4 | 22 x 22 | sv, VIN | middle of the slew-boost output group (MSA7 to MSB4) |
-| CV | 31 x 31 | pv, VSS | MN1 and MN2 |
-| C1 | 45 x 45 | GATE, VOUT | input pair, loads with MSA1 and MSB1 |
-| C3A | 31 x 31, turned half round | pg, VOUT | M8, MW4, MW8, MSL, CW |
-| C3B | 31 x 31 | pg, VOUT | wiring only |
+| Plate | Size (um) | Turned | Top, bottom | Covers |
+|---|---|---|---|---|
+| C2 | 31 x 31 | half round | sf, VOUT | tail, mirror, part of slewa |
+| C4 | 22 x 22 | half round | sv, VIN | part of slewb, steer |
+| C3B | 31 x 31 | no | pg, VOUT | na, part of slewb and boost |
+| CV | 31 x 31 | no | pv, VSS | parts of clamp, hold and replica |
+| C1 | 45 x 45 | half round | GATE, VOUT | pair, loads, slewp |
+| C3A | 31 x 31 | half round | pg, VOUT | enable, windowp, follow, part of window |
 
-Row 1 (MB1, MB4, MV1 and the window devices), the n3 mirror with MSA2 and MSB2, the detector
-with MV2 and MV3, MV4, M16 and the small p-channel devices are under no plate. The upper 31 um
-plates stop 1 um below the devices of row 5. Only the slew-boost output group (MSA6 to MSLB)
-straddles seams. It reaches from under C2 across C4 to CV and needs no matching. If you move a
-group or a row, check the cover again, because the group starts ("at" in the script) are tied
-to the plate edges.
-
-C4 is 22 um wide, and the n3 mirror spans 28.1 um of diffusion, so C4 cannot cover the mirror
-and is placed below it in the slot between C2 and CV. Its capm is centred on the axis between
-M8B and M17 (70.96 um), so that its edge lies alike for each pair of the mirror. Its bottom edge
-is 0.21 um above the via2 of its own VIN tie (capm.8 asks for 0.1 um), which leaves 1.18 um from
-its top edge to the mirror's diffusion. The mirror and the other devices stand where they were,
-and the script takes the position of C4 from M8B and M17.
-
-capm must keep 1.34 um from metal3 of any other net (capm.11 in Magic), so a via stack stands
-1.7 um left of the plate it ties, and the seam between C3A and C3B is 3.4 um wide, against
-2.0 um elsewhere in the upper row. In the lower row C4 leaves 7.8 um to C2 and 10.2 um to CV.
+The detector and bias groups are under no plate. The lower plates stand on row 1 and reach
+the seam above row 2. The upper plates start 2 um higher and extend above row 4. A plate
+turned half round has its bottom-plate via3 strip on the left and is tied from its right
+edge. capm must keep 1.34 um from metal3 of another net, so every tie stack stands 1.7 um
+from its plate, and a seam that holds a stack is 3.4 um wide.
 
 ## Plate connections
 
-Every via of a plate connection is a 2 x 2 array. A top plate reaches its net through a metal4
-strap, a via3 and a via2 array, and a metal2 strap laid in the free band between two rows of
-tracks to a via1 array on the spine. GATE and sf stack all three levels on the spine itself.
+Every via on a plate connection is a 2 x 2 array. A top plate reaches its net through a metal4
+tab, a via3 and a via2 array, and a metal2 strap in the band between two rows to a via1 array
+on the net's spine.
 
-| Connection | via3 cuts | via2 cuts | via1 cuts |
-|---|---|---|---|
-| C1 top to GATE | 4 | 4 | 4 |
-| C2 top to sf | 4 | 4 | 4 |
-| C3A and C3B tops to pg, one metal4 bridge across their seam | 4 | 4 | 4 |
-| C4 top to sv | 4 | 4 | 4 |
-| CV top to pv | 4 | 4 | 4 |
-| C4 bottom to VIN | | 4 | 4 |
-| CV bottom to VSS | | 4 | 4 |
-| C1, C2, C3A and C3B bottoms to VOUT, metal3 bridges | | | |
+| Connection | Band | via3 cuts | via2 cuts | via1 cuts |
+|---|---|---|---|---|
+| C2 top to sf | rows 1 and 2 | 4 | 4 | 4 |
+| C4 top to sv | rows 1 and 2 | 4 | 4 | 4 |
+| CV top to pv | rows 1 and 2 | 4 | 4 | 4 |
+| C1 top to GATE | rows 3 and 4 | 4 | 4 | 4 |
+| C3A top to pg, C3B through a metal4 bridge | rows 3 and 4 | 4 | 4 | 4 |
+| C4 bottom to VIN, strap below row 1 | | | 4 | 4 |
+| CV bottom to VSS, strap below row 1 | | | 4 | 4 |
+| C1, C2, C3A and C3B bottoms to VOUT, metal3 bridges | | | | |
 
-The kit's via3 strip inside each MIM cell is left as generated.
+VOUT is labelled on the metal3 bridge between C2 and C1. The kit's via3 strip inside each MIM
+cell is left as generated.
 
 ## Guard rings
 
-Every ring has licon and mcon contacts along all four sides under a closed metal1 frame, and
-the frame is tied to its rail track by one via1 at the left side and one at the right side.
-
-| Row | Rings | Contacts on top and bottom sides (licon/mcon) | Contacts on left and right sides |
-|---|---|---|---|
-| 1 | 4 | 9/8 to 132/125 | 35/33 |
-| 2 | 3 | 11/11 to 165/156 | 35/33 |
-| 3 | 3 | 53/50 to 84/79 | 41/39 |
-| 4 | 4 | 4/4 to 106/100 | 60/57 |
-| 5 | 4 | 9/8 to 94/89 | 59/55 |
+Each of the 20 groups has its own ring, with licon and mcon contacts along all four sides under
+a closed metal1 frame. The frame is tied to the rail track by one via1 at its left side and one
+at its right side. No metal1 crosses a ring, because spines run only in the gaps between
+rings. The p-channel groups sit in four n-wells, one for each cluster of groups closer than
+2.5 um, which keeps the VIN to substrate capacitance about 57 fF lower than one well over
+the whole row.
 
 ## Area
 
-The Magic bounding box is 132.35 x 92.7 um, and signoff records 12281 um2. The former drawing
-was 104.05 x 78.4 um (8158 um2). The width is set by the upper row of plates, C1 with C3A and
-C3B beside it, so the longer slew-boost group (now ending at 107.25 um) adds no area, and the
-smaller C4 saves none.
+The Magic bounding box is 146.8 x 81.4 um, and signoff records 11949 um2 (the former drawing
+recorded 12281 um2). The lower plate row and the upper row with the plate-free detector set
+the width.
 
 ## Checks
 
 | Command | Result |
 |---|---|
-| `scripts/netlist.sh ea` | build/xschem/ea.spice, 73 devices |
-| `scripts/layout.sh ea` | build/layout/ea/, Magic DRC 0 errors |
-| `signoff run signoff/ea.toml` | SIGNOFF PASS. DRC no violation in KLayout and Magic. LVS 73 devices and 10 ports match. 2244 fF of wiring extracted. ea_phase_margin_block 70.9 deg at tt, 76.5 deg at ss_cold, 69.5 deg at ff_hot (at least 45). |
+| `make netlist` | build/xschem/ea.spice, 77 devices |
+| `make layout` | Magic DRC 0 errors, the match passes, the wiring table below |
+| `signoff run signoff/ea.toml` | SIGNOFF PASS. KLayout and Magic DRC clean, LVS match, ea.wiring_fF 1647 (all extracted capacitors), area 11949 um2, ea_phase_margin_block 69.8 deg (at least 45) |
 | `scripts/plot_layout.sh ea` | doc/plots/layout_ea.png |
-| `signoff extract signoff/ea.toml ea` | build/extracted/ea.spice |
 
-The wiring on the slew-boost nodes is the sum of the Cw entries that touch each net in
-build/extracted/ea.spice. The last column is the drawing without MSA7 and MSB5, which still
-had za and xb on tracks below row 2.
+`make layout` runs `signoff extract signoff/ea.toml ea` and then scripts/wiring.py, which sums
+for each node the extracted capacitors that touch it. Every capacitor between the two plate
+nets of a MIM is left out, because Magic's tech file adds metal4-over-metal3 coupling inside
+each MIM (583 fF in this drawing). The table is a figure only, and the script fails only when
+the netlist is missing or cannot be read. The budget is 25 fF on each small node and 1.0 pF
+for the cell.
 
-| Net | Wiring to VSS and all nets | Before the leaks |
+| Node | Wiring (fF) | Within 25 fF |
 |---|---|---|
-| za | 52.2 fF | 62.3 fF |
-| ya | 73.7 fF | 74.0 fF |
-| xb | 65.2 fF | 73.9 fF |
+| tw | 23.8 | yes |
+| w | 31.4 | no |
+| wn | 15.1 | yes |
+| bx | 56.8 | no |
+| bu | 13.6 | yes |
+| pu | 13.1 | yes |
+| na | 34.1 | no |
+| ya | 19.9 | yes |
+| za | 36.2 | no |
+| xb | 33.7 | no |
+| pg | 54.9 | no |
+| pv | 31.1 | no |
+| hd | 34.1 | no |
+| sl | 7.4 | yes |
+| slb | 18.9 | yes |
+| tb | 4.0 | yes |
+| pw | 3.5 | yes |
+| pw2 | 2.4 | yes |
+| whole cell | 1064.8 | no (1.0 pF budget) |
 
-The extracted netlist gives each MIM node pair this capacitance beyond the drawn value. Most of
-it is the metal4-over-metal3 coupling that Magic's tech file adds inside every MIM, and the rest
-is wiring between the same two nets. The netlist is used as extracted.
+The former drawing gave 52 to 119 fF on these nodes and 2244 fF in all. Eight nodes and the
+cell total are still over budget. Most of the remainder is the VSS share of each node (10 to
+17 fF) and coupling between neighbouring spines in the crowded gap at 93 to 98 um, where pg,
+na, hd, bx and pv run side by side across rows 2 to 4. bx and pg also carry the longest
+tracks: bx joins the detector, the bias units, the na mirror and the clamps, and pg reaches
+MW3 in the steer group 40 um to the left of its spine. The largest items of the cell total are
+VIN to VSS (about 200 fF, mostly n-well) and the bottom plates to VSS (118 fF).
 
-| Capacitor | Nodes | Drawn | Extracted beyond drawn |
-|---|---|---|---|
-| C1 | GATE, VOUT | 4.084 pF | 188 fF (4.6 %) |
-| C2 | sf, VOUT | 1.946 pF | 89 fF (4.6 %) |
-| C3 | pg, VOUT | 3.891 pF | 184 fF (4.7 %) |
-| C4 | sv, VIN | 0.985 pF | 44 fF (4.5 %) |
-| CV | pv, VSS | 1.946 pF | 98 fF (5.1 %) |
+Spreading the spines to 1 um pitch was tried and made the figures worse, because the gaps
+overflowed and several spines moved to distant gaps. A wider gap at 93 um, steer moved
+beside it, and the hold group moved next to the window column are the next steps. None of
+them has been drawn or checked.
