@@ -141,18 +141,18 @@ group 1 slewa {
 }
 group 1 slewb {MSB3 MSB3 xb xb VSS  MSB4 MSB4 tail xb slb  MSLB MSLB slb vbn VSS} at 52.0
 group 1 boost {MT1 MT1 tail w tb  MT2 MT2 tb vbn VSS}
+group 1 steer {MW3 MW3 pg w pw  MW4 MW4 pw vbn VSS  MW8 MW8 pw2 vbn VSS  MW6 MW6 pv w pw2} at 101.0
 
 # Place the n3 mirror, the other slew-boost output and the droop-boost mirrors
 group 2 mirror {
     DM1 M7A VSS VSS VSS  MSA2 MSA2 ya n3 VSS  M7A M7A n3 n3 VSS  M8B M8B sv n3 VSS
     M17 M17 sf n3 VSS  M7B M7B n3 n3 VSS  MSB2 MSB2 xb n3 VSS  DM2 M7A VSS VSS VSS
 } at 4.3
-group 2 steer {MW3 MW3 pg w pw  MW4 MW4 pw vbn VSS  MW8 MW8 pw2 vbn VSS  MW6 MW6 pv w pw2} at 52.0
 group 2 na {
     DN1 MN1 VSS VSS VSS  MN2_1 MN2 bx na VSS  MN2_2 MN2 bx na VSS  MN1 MN1 na na VSS
     MN2_3 MN2 bx na VSS  MN2_4 MN2 bx na VSS  MN2_5 MN2 bx na VSS  DN2 MN1 VSS VSS VSS
 } at 68.0
-group 2 clamp {MB7 MB7 bx enb VSS  MB5 MB5 bx bx VSS  MB6 MB6 GATE bx VSS  MW5 MW5 bx hd VSS} at 99.0
+group 2 clamp {MB7 MB7 bx enb VSS  MB5 MB5 bx bx VSS  MB6 MB6 GATE bx VSS  MW5 MW5 bx hd VSS} at 101.0
 group 2 hold {MH2 MH2 hd vbn VSS  CH CH VSS hd VSS}
 group 2 replica {MV5 MV5 bu vbn VSS  MV6 MV6 bu bu VSS  MV7 MV7 pu bu VSS  MW7 MW7 bu hd VSS}
 
@@ -169,7 +169,7 @@ group 3 bias {
     DB1 MB1 VSS VSS VSS  MB4_1 MB4 bx vbn VSS  MB4_2 MB4 bx vbn VSS
     MB1A MB1 pg vbn VSS  MV1 MV1 pv vbn VSS  MB1B MB1 pg vbn VSS
     MB4_3 MB4 bx vbn VSS  MB4_4 MB4 bx vbn VSS  DB2 MB1 VSS VSS VSS
-} at 99.0
+} at 101.0
 
 # Place loads with the slew-boost copies of M3, the window inverters and the detector
 group 4 slewp {MSA3 MSA3 ya ya VIN  MSA4 MSA4 za ya VIN} at 4.3
@@ -184,7 +184,7 @@ group 4 detector {
     DD1 MB3 VIN VIN VIN  MB3_1 MB3 bx pg VIN  MB3_2 MB3 bx pg VIN  MB2_1 MB2 pg pg VIN
     MV2 MV2 pv pv VIN  MB3_3 MB3 bx pg VIN  MV3 MV3 na pv VIN  MB2_2 MB2 pg pg VIN
     MB3_4 MB3 bx pg VIN  MB3_5 MB3 bx pg VIN  DD2 MB3 VIN VIN VIN
-} space 0.9 at 101.5
+} space 0.9 at 103.5
 group 4 rise {MV4 MV4 bu pv VIN  MV8 MV8 pu pu VIN  MV9 MV9 GATE pu VIN}
 
 set matched {pair loads tail mirror bias detector na}
@@ -254,6 +254,10 @@ set spinex(VSS) 1.0
 set spinex(VIN) 1.7
 set plated {GATE 3 sf 1 sv 1 pv 1 pg 3}
 set prefer(GATE) 49.0
+# Keep the detector node spines 1.1 um apart. They run side by side over three rows in the
+# gap at 93 um, and the wider pitch there cuts their mutual coupling.
+set spread {pg bx pv na hd}
+set wide 1.1
 foreach net [array names netrows] {
     if {$net in {VSS VIN}} { continue }
     set keys [array names users *,$net]
@@ -282,7 +286,8 @@ foreach want [lsort -decreasing -real -index 0 $wanted] {
     }
     foreach spine $placed {
         lassign $spine x plow phigh
-        if {$plow <= $high && $phigh >= $low} { lappend blocked [list [expr {$x - 0.69}] [expr {$x + 0.69}]] }
+        set clear [expr {$net in $spread || [lindex $spine 3] in $spread ? $wide : 0.69}]
+        if {$plow <= $high && $phigh >= $low} { lappend blocked [list [expr {$x - $clear}] [expr {$x + $clear}]] }
     }
     lappend blocked {-1e9 2.3}
     set best {}
@@ -295,7 +300,7 @@ foreach want [lsort -decreasing -real -index 0 $wanted] {
         if {$free && ($best eq {} || abs($candidate - $target) < abs($best - $target))} { set best $candidate }
     }
     set spinex($net) [expr {round($best * 200) / 200.0}]
-    lappend placed [list $spinex($net) $low $high]
+    lappend placed [list $spinex($net) $low $high $net]
     puts "ea: spine $net at [format %.2f $spinex($net)] um, rows $low to $high"
 }
 

@@ -28,33 +28,38 @@ as its busiest stretch.
 | 4 | loads | MSA1 DL1 M5A M6A M3 M4 M6B M5B DL2 MSB1 | 15.1 to 47.7 |
 | 4 | enable | M14 M15 M12 | 52.2 to 57.3 |
 | 4 | windowp | MW1 MI1 MI3 MH1 | 63.7 to 70.8 |
-| 4 | detector | DD1 MB3 MB3 MB2 MV2 MB3 MV3 MB2 MB3 MB3 DD2 | 101.7 to 134.3 |
-| 4 | rise | MV4 MV8 MV9 (3 fingers) | 135.8 to 146.0 |
+| 4 | detector | DD1 MB3 MB3 MB2 MV2 MB3 MV3 MB2 MB3 MB3 DD2 | 103.7 to 136.3 |
+| 4 | rise | MV4 MV8 MV9 (3 fingers) | 137.8 to 148.0 |
 | 3 | pair | DI1 M1A M2A M2B M1B DI2 | 4.5 to 41.1 |
 | 3 | follow | M16 M18 M13 M8 | 52.2 to 58.8 |
 | 3 | window | MI4 MI2 MW2 CW | 63.7 to 81.8 |
-| 3 | bias | DB1 MB4 MB4 MB1 MV1 MB1 MB4 MB4 DB2 | 99.2 to 144.8 |
+| 3 | bias | DB1 MB4 MB4 MB1 MV1 MB1 MB4 MB4 DB2 | 101.2 to 146.8 |
 | 2 | mirror | DM1 MSA2 M7A M8B M17 M7B MSB2 DM2 | 4.5 to 33.6 |
-| 2 | steer | MW3 MW4 MW8 MW6 | 52.2 to 59.5 |
 | 2 | na | DN1 MN2 MN2 MN1 MN2 MN2 MN2 DN2 | 68.2 to 92.8 |
-| 2 | clamp | MB7 MB5 MB6 (16 fingers) MW5 | 99.2 to 117.6 |
-| 2 | hold | MH2 CH | 118.8 to 129.4 |
-| 2 | replica | MV5 MV6 MV7 MW7 | 130.6 to 141.5 |
+| 2 | clamp | MB7 MB5 MB6 (16 fingers) MW5 | 101.2 to 119.6 |
+| 2 | hold | MH2 CH | 120.8 to 131.4 |
+| 2 | replica | MV5 MV6 MV7 MW7 | 132.6 to 143.5 |
 | 1 | tail | DT1 M11A M10 M9 M11B DT2 | 4.5 to 23.1 |
 | 1 | slewa | MSA7 MSA5 MSA6 (8 fingers) MSL | 24.6 to 46.0 |
 | 1 | slewb | MSB3 MSB4 (32 fingers) MSLB | 52.2 to 82.2 |
 | 1 | boost | MT1 MT2 | 83.4 to 88.5 |
+| 1 | steer | MW3 MW4 MW8 MW6 | 101.2 to 108.5 |
 
 The amplifier stands in one column at the left: loads over the pair, the n3 mirror below the
 pair and the tail mirror at the bottom. MSA1 and MSB1 end the load row and MSA2 and MSB2 end
 the mirror row, so the slew-boost nodes ya and xb leave both rows at the column's edges. The
 window and hold devices stand in a second column, with their p-channel half in row 4 directly
 over the n-channel half in row 3. The detector stands over its bias units, and the droop-boost
-mirrors, clamps and replica below them, in a third column.
+mirrors, clamps and replica below them, in a third column. The steer group (MW3 to MW8) stands in
+row 1 at the foot of that column, so its drains pg and pv reach their spines in a few microns
+instead of running 40 um along row 2.
 
 Three gaps between the columns hold the local spines. The left edge holds VSS, VIN, ya and
-za. The gap at 46.5 to 51.7 um holds n3, xb, tail, GATE, sf, sv and w. The gap at 59 to 63 um
-holds d1, d2, wn, tw and enb, and the gap at 93 to 98.3 um holds vbn, pg, na, hd, bx and pv.
+za. The gap at 46.5 to 51.7 um holds n3, xb, tail, GATE, sf, sv and d1. The gap at 59 to 63 um
+holds d2, wn, tw and enb, and the gap at 93 to 100.5 um holds w, vbn, na, hd, bx, pg and pv.
+The detector nodes (pg, bx, pv, na, hd) keep 1.1 um between spines there instead of the
+usual 0.69 um, to cut the coupling between them. The third column starts 2 um further right
+than in the first local-spine drawing to make room for this.
 bu and pu run at the right edge beside the rise and replica groups, and aux stays inside the
 tail group's gap. If you move a group, the spines follow, but a gap can fill up, in which case
 the script puts a spine in the next free gap and the track grows. Check the `ea: spine` lines
@@ -69,9 +74,9 @@ partly covered. It prints the result (`ea: group ... under ...`).
 | Plate | Size (um) | Turned | Top, bottom | Covers |
 |---|---|---|---|---|
 | C2 | 31 x 31 | half round | sf, VOUT | tail, mirror, part of slewa |
-| C4 | 22 x 22 | half round | sv, VIN | part of slewb, steer |
+| C4 | 22 x 22 | half round | sv, VIN | part of slewb |
 | C3B | 31 x 31 | no | pg, VOUT | na, part of slewb and boost |
-| CV | 31 x 31 | no | pv, VSS | parts of clamp, hold and replica |
+| CV | 31 x 31 | no | pv, VSS | parts of steer, clamp, hold and replica |
 | C1 | 45 x 45 | half round | GATE, VOUT | pair, loads, slewp |
 | C3A | 31 x 31 | half round | pg, VOUT | enable, windowp, follow, part of window |
 
@@ -112,17 +117,18 @@ the whole row.
 
 ## Area
 
-The Magic bounding box is 146.8 x 81.4 um, and signoff records 11949 um2 (the former drawing
-recorded 12281 um2). The lower plate row and the upper row with the plate-free detector set
-the width.
+The Magic bounding box is 148.8 x 81.4 um, and signoff records 12112 um2 (11949 um2 before
+the gap at 93 um was widened). The rows are 64.5 um tall, 2.5 um less than before, because
+row 2 no longer holds the 6 um steer devices. The plates set the height, and the lower plate
+row and the upper row with the plate-free detector set the width.
 
 ## Checks
 
 | Command | Result |
 |---|---|
 | `make netlist` | build/xschem/ea.spice, 77 devices |
-| `make layout` | Magic DRC 0 errors, the match passes, the wiring table below |
-| `signoff run signoff/ea.toml` | SIGNOFF PASS. KLayout and Magic DRC clean, LVS match, ea.wiring_fF 1647 (all extracted capacitors), area 11949 um2, ea_phase_margin_block 69.8 deg (at least 45) |
+| `make layout` | Magic DRC 0 errors, every matched group wholly under one plate or none, the wiring table below |
+| `signoff run signoff/ea.toml` | SIGNOFF PASS. KLayout and Magic DRC clean, LVS match, ea.wiring_fF 1623 (all extracted capacitors), area 12112 um2, ea_phase_margin_block 70.0 deg at ff_hot (at least 45, 70.0 to 76.9 over the three corners) |
 | `scripts/plot_layout.sh ea` | doc/plots/layout_ea.png |
 
 `make layout` runs `signoff extract signoff/ea.toml ea` and then scripts/wiring.py, which sums
@@ -132,37 +138,51 @@ each MIM (583 fF in this drawing). The table is a figure only, and the script fa
 the netlist is missing or cannot be read. The budget is 25 fF on each small node and 1.0 pF
 for the cell.
 
-| Node | Wiring (fF) | Within 25 fF |
-|---|---|---|
-| tw | 23.8 | yes |
-| w | 31.4 | no |
-| wn | 15.1 | yes |
-| bx | 56.8 | no |
-| bu | 13.6 | yes |
-| pu | 13.1 | yes |
-| na | 34.1 | no |
-| ya | 19.9 | yes |
-| za | 36.2 | no |
-| xb | 33.7 | no |
-| pg | 54.9 | no |
-| pv | 31.1 | no |
-| hd | 34.1 | no |
-| sl | 7.4 | yes |
-| slb | 18.9 | yes |
-| tb | 4.0 | yes |
-| pw | 3.5 | yes |
-| pw2 | 2.4 | yes |
-| whole cell | 1064.8 | no (1.0 pF budget) |
+The table below was printed by `make layout` for this drawing. The Before column is the
+drawing with steer in row 2 and the third column at 99 um.
 
-The former drawing gave 52 to 119 fF on these nodes and 2244 fF in all. Eight nodes and the
-cell total are still over budget. Most of the remainder is the VSS share of each node (10 to
-17 fF) and coupling between neighbouring spines in the crowded gap at 93 to 98 um, where pg,
-na, hd, bx and pv run side by side across rows 2 to 4. bx and pg also carry the longest
-tracks: bx joins the detector, the bias units, the na mirror and the clamps, and pg reaches
-MW3 in the steer group 40 um to the left of its spine. The largest items of the cell total are
-VIN to VSS (about 200 fF, mostly n-well) and the bottom plates to VSS (118 fF).
+| Node | Wiring (fF) | Before (fF) | Within 25 fF |
+|---|---|---|---|
+| tw | 24.1 | 23.8 | yes |
+| w | 28.0 | 31.4 | no |
+| wn | 15.4 | 15.1 | yes |
+| bx | 57.8 | 56.8 | no |
+| bu | 13.1 | 13.6 | yes |
+| pu | 12.8 | 13.1 | yes |
+| na | 31.7 | 34.1 | no |
+| ya | 19.6 | 19.9 | yes |
+| za | 35.8 | 36.2 | no |
+| xb | 32.8 | 33.7 | no |
+| pg | 47.7 | 54.9 | no |
+| pv | 21.9 | 31.1 | yes |
+| hd | 33.1 | 34.1 | no |
+| sl | 7.4 | 7.4 | yes |
+| slb | 18.9 | 18.9 | yes |
+| tb | 4.0 | 4.0 | yes |
+| pw | 3.6 | 3.5 | yes |
+| pw2 | 2.5 | 2.4 | yes |
+| whole cell | 1039.6 | 1064.8 | no (1.0 pF budget) |
 
-Spreading the spines to 1 um pitch was tried and made the figures worse, because the gaps
-overflowed and several spines moved to distant gaps. A wider gap at 93 um, steer moved
-beside it, and the hold group moved next to the window column are the next steps. None of
-them has been drawn or checked.
+Seven nodes and the cell total are still over budget. The largest share of every node but pv
+is its capacitance to VSS (10 to 22 fF). bx is the worst node, because its matched arrays spread
+it over the detector, the bias units, the na mirror and the clamps, and it keeps 22 fF to VSS
+and 9 fF to pg. pg and pv still couple by 11 fF through their neighbouring tracks in the
+detector and bias rows, and pg has 11 fF to VIN in the detector row. The largest items of the
+cell total are VIN to VSS (203 fF, mostly n-well) and the bottom plates to VSS (118 fF).
+
+## Variants tried
+
+These variants were drawn and extracted with `make layout` but not committed. Only the
+second was also run through signoff (SIGNOFF PASS).
+
+| Variant | Result |
+|---|---|
+| Steer in row 1, third column at 99 um | pg 49.9, pv 24.5, na 32.0, hd 34.0 fF, total 1039.9 fF |
+| Third column 3 um further right, 1.3 um spine pitch | tw 25.0, na 30.4, pv 21.3, hd 32.5 fF (others within 0.8 fF), total 1039.6 fF, area 12193 um2 |
+| Track pitch 0.6 um or 0.7 um in every row | total 1043.9 or 1052.6 fF, small nodes 1 to 4 fF lower |
+| Track pitch 1.0 um above row 4 and below row 3 | bx 54.8, pg 44.0, pv 18.6 fF, total 1054.3 fF |
+| MH1 in a ring of its own at 88 um in row 4 | hd 28.9 fF, but wn 26.1 fF and total 1046.0 fF |
+
+A wider track pitch near the detector helps bx and pg but costs more total than it saves,
+because the rows and rings grow. Moving MH1 shifts the load from hd to wn. Moving the hold
+group beside the window column was not drawn.
