@@ -45,7 +45,7 @@ set sizes {
     M10  nfet_01v8      2    2    1
     M11A nfet_01v8      4    2    1
     M11B nfet_01v8      4    2    1
-    M12  pfet_01v8      1    0.5  1
+    M12  pfet_01v8      0.42 8    1
     M13  nfet_01v8      0.5  0.5  1
     M14  pfet_01v8      0.5  0.5  1
     M15  pfet_01v8      0.5  0.5  1
@@ -86,6 +86,9 @@ set sizes {
     MH1  pfet_01v8      0.42 0.5  1
     MH2  nfet_01v8      1.6  4    1
     CH   nfet_01v8      4    4    1
+    MH3  pfet_01v8      0.42 0.5  1
+    MH4  nfet_01v8      1.6  4    1
+    CH2  nfet_01v8      8    4    4
     MT1  nfet_01v8      0.42 0.5  1
     MT2  nfet_01v8      8    2    1
     MSA1 pfet_01v8_lvt  2.25 2    1
@@ -101,20 +104,27 @@ set sizes {
     MSB3 nfet_01v8      0.42 0.5  1
     MSB4 nfet_01v8      0.42 0.5  32
     MSLB nfet_01v8      1    1    1
+    MZ1  nfet_01v8      0.42 0.5  1
+    MZ2  nfet_01v8      0.42 0.5  1
 }
 
 # Generate one cell for each distinct size
+# Contact CH2's source and drain over a short stretch in the middle of each finger. All its
+# diffusions are VSS, and full-width contacts beside its four long gates add about 3 fF to hb.
+set cover(CH2) 10
 foreach {device type w l nf} $sizes {
-    set key "$type $w $l $nf"
+    set percent [expr {[info exists cover($device)] ? $cover($device) : 100}]
+    set key "$type $w $l $nf $percent"
     if {![info exists generated($key)]} {
         box 0 0 0 0
         set name gen_[llength [array names generated]]
-        magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 botc 0
+        magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 botc 0 \
+            diffcov $percent viasrc $percent viadrn $percent
         set generated($key) [instance list celldef $name]
         select cell $name
         delete
     }
-    set unit($device) [list $generated($key) $w $l $nf [string index $type 0]]
+    set unit($device) [list $generated($key) $w $l $nf [string index $type 0] $percent]
 }
 
 # Describe groups
@@ -131,17 +141,18 @@ set rail(2) VSS
 set rail(3) VSS
 set rail(4) VIN
 
-# Place the slew-boost output, tail mirror and window steering
+# Place the slew-boost output, tail mirror, window steering and the hb timer
 group 1 tail {
     DT1 M11A VSS VSS VSS  M11A M11A tail aux VSS  M10 M10 aux aux VSS  M9 M9 tail vbn VSS
     M11B M11B tail aux VSS  DT2 M11A VSS VSS VSS
 } at 4.3
 group 1 slewa {
-    MSA7 MSA7 za n3 VSS  MSA5 MSA5 za za VSS  MSA6 MSA6 tail za sl  MSL MSL sl vbn VSS
+    MSA7 MSA7 za n3 VSS  MSA5 MSA5 za za VSS  MSA6 MSA6 tail za sl  MSL MSL sl vbn VSS  MZ1 MZ1 za w VSS
 }
-group 1 slewb {MSB3 MSB3 xb xb VSS  MSB4 MSB4 tail xb slb  MSLB MSLB slb vbn VSS} at 52.0
-group 1 boost {MT1 MT1 tail w tb  MT2 MT2 tb vbn VSS}
-group 1 steer {MW3 MW3 pg w pw  MW4 MW4 pw vbn VSS  MW8 MW8 pw2 vbn VSS  MW6 MW6 pv w pw2} at 101.0
+group 1 slewb {MZ2 MZ2 xb w VSS  MSB3 MSB3 xb xb VSS  MSB4 MSB4 tail xb slb  MSLB MSLB slb vbn VSS} at 53.5
+group 1 boost {MT2 MT2 tb vbn VSS  MT1 MT1 tail hb tb}
+group 1 steer {MH4 MH4 hb vbn VSS  MW3 MW3 pg w pw  MW4 MW4 pw vbn VSS  MW8 MW8 pw2 vbn VSS  MW6 MW6 pv w pw2} at 101.0
+group 1 timer {CH2 CH2 VSS hb VSS}
 
 # Place the n3 mirror, the other slew-boost output and the droop-boost mirrors
 group 2 mirror {
@@ -161,10 +172,10 @@ group 3 pair {
     DI1 M1 VSS VSS VSS  M1A M1 d1 VFB tail  M2A M2 d2 VREF tail
     M2B M2 d2 VREF tail  M1B M1 d1 VFB tail  DI2 M1 VSS VSS VSS
 } at 4.3
-group 3 follow {M16 M16 GATE n3 sf  M18 M18 sf enb VSS  M13 M13 n3 enb VSS  M8 M8 GATE n3 sv} at 52.0
+group 3 follow {M16 M16 GATE n3 sf  M18 M18 sf enb VSS  M13 M13 n3 enb VSS  M8 M8 GATE n3 sv} at 53.5
 group 3 window {
     MI4 MI4 w wn VSS  MI2 MI2 wn tw VSS  MW2 MW2 tw vbn VSS  CW CW VSS tw VSS
-} at 63.5
+} at 71.5
 group 3 bias {
     DB1 MB1 VSS VSS VSS  MB4_1 MB4 bx vbn VSS  MB4_2 MB4 bx vbn VSS
     MB1A MB1 pg vbn VSS  MV1 MV1 pv vbn VSS  MB1B MB1 pg vbn VSS
@@ -178,8 +189,8 @@ group 4 loads {
     M3 M3 d1 d1 VIN  M4 M4 d2 d2 VIN  M6B M6B n3 d2 VIN  M5B M5B GATE d1 VIN
     DL2 M3 VIN VIN VIN  MSB1 MSB1 xb d1 VIN
 }
-group 4 enable {M14 M14 d1 EN VIN  M15 M15 d2 EN VIN  M12 M12 GATE EN VIN} at 52.0
-group 4 windowp {MW1 MW1 tw EN VIN  MI1 MI1 wn tw VIN  MI3 MI3 w wn VIN  MH1 MH1 hd wn VIN} at 63.5
+group 4 enable {M14 M14 d1 EN VIN  M15 M15 d2 EN VIN  M12 M12 GATE EN VIN} at 53.5
+group 4 windowp {MW1 MW1 tw EN VIN  MI1 MI1 wn tw VIN  MI3 MI3 w wn VIN  MH1 MH1 hd wn VIN  MH3 MH3 hb wn VIN} at 71.5
 group 4 detector {
     DD1 MB3 VIN VIN VIN  MB3_1 MB3 bx pg VIN  MB3_2 MB3 bx pg VIN  MB2_1 MB2 pg pg VIN
     MV2 MV2 pv pv VIN  MB3_3 MB3 bx pg VIN  MV3 MV3 na pv VIN  MB2_2 MB2 pg pg VIN
@@ -233,6 +244,7 @@ foreach entry $groups {
     }
     set x2 [expr {$xc + [half $previous] + 0.5}]
     set gbox($gname) [list $r $x1 $x2]
+    puts "ea: row $r $gname [format %.1f $x1] to [format %.1f $x2] um"
     foreach x [list [expr {$x1 - 0.085}] [expr {$x2 + 0.085}]] {
         lappend strips [list $r b $rail($r) $x]
     }
@@ -254,6 +266,9 @@ set spinex(VSS) 1.0
 set spinex(VIN) 1.7
 set plated {GATE 3 sf 1 sv 1 pv 1 pg 3}
 set prefer(GATE) 49.0
+# Hold za at the left edge. MZ1 at the right end of slewa would pull it into the gap at 47 um,
+# which GATE and the amplifier nodes need.
+set prefer(za) 3.9
 # Keep the detector node spines 1.1 um apart. They run side by side over three rows in the
 # gap at 93 um, and the wider pitch there cuts their mutual coupling.
 set spread {pg bx pv na hd}
@@ -353,7 +368,7 @@ puts "ea: [llength $rows] rows, [format %.1f [expr {$ring(y2,$top_row) + 0.17}]]
 # Place a device by its channel centre in its row
 proc place {name} {
     lassign $::inst($name) key xc r
-    lassign $::unit($key) def w l nf kind
+    lassign $::unit($key) def w l nf kind percent
     set yb $::base($r)
     # The generator centres a cell on its poly, so the channel sits 31 (n) or 36 (p)
     # internal units below the cell origin.
@@ -361,15 +376,16 @@ proc place {name} {
     getcell $def child 0 0 parent [u $xc] [expr {[u $yb] + [u [expr {$w / 2.0}]] + $off}]
     identify $name
     set gtop [expr {$kind eq "p" ? 0.435 : 0.39}]
-    set ::dev($name) [list $xc $yb $w $l $nf $r [expr {$yb + $w + $gtop}]]
+    set ::dev($name) [list $xc $yb $w $l $nf $r [expr {$yb + $w + $gtop}] $percent]
 }
 
 # Drop a source or drain strip to its track below the row
 proc sd {name k net} {
-    lassign $::dev($name) xc yb w l nf r
+    lassign $::dev($name) xc yb w l nf r gtop percent
     set x [expr {$xc + ($k - $nf / 2.0) * ($l + 0.29)}]
     set y $::track($r,b,$net)
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$yb + min(0.2, $w / 2.0)}]
+    set top [expr {$percent < 100 ? $yb + $w / 2.0 + 0.2 : $yb + min(0.2, $w / 2.0)}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] $top
     via1 $x $y
 }
 

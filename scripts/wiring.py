@@ -5,7 +5,7 @@ import re
 import sys
 from collections import defaultdict
 
-SMALL_NODES = ["tw", "w", "wn", "bx", "bu", "pu", "na", "ya", "za", "xb", "pg", "pv", "hd", "sl", "slb", "tb", "pw", "pw2"]
+SMALL_NODES = ["tw", "w", "wn", "bx", "bu", "pu", "na", "ya", "za", "xb", "pg", "pv", "hd", "hb", "sl", "slb", "tb", "pw", "pw2"]
 BUDGET_FF = 25.0
 TOTAL_BUDGET_FF = 1000.0
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}

@@ -2,18 +2,21 @@
 
 The sleep-to-load sequence met its rows with the ea as a schematic and lost three of them once
 the ea was drawn with 52 to 119 fF of wiring on its nanoampere nodes. The repair below was
-designed against that wiring: every figure in the first three sections comes from
+designed against that wiring. Unless a figure names the extracted core, it comes from
 `signoff sim signoff/guest_rail.toml BENCH --corner C` in a scratch copy of the project, with
 the ea as a schematic netlist plus a lumped 25 fF to VSS on each of tw, w, wn, bx, bu, pu, na,
-ya, za, xb, pg, pv and hd (the wiring budget of the redraw), and sac and follower extracted as
-drawn. Figures on the redrawn ea are in the last section.
+ya, za, xb, pg, pv, hd and hb (the wiring budget of the redraw), and sac and follower extracted
+as drawn. The EN-low pulses are the en_toggle bench at zero load with `--at tlow=0.2e-6,1e-6,
+5e-6,20e-6`.
 
 ## Circuit
 
 | Part | Before | Now | Why |
 |---|---|---|---|
 | Holds on bx and bu (MW5, MW7) | lvt nfet, gate on the timer tw | standard nfet, gate on hd | hd is held at VIN by MH1 while the window is open and only starts to ramp down (MH2, one MB1 unit, into CH) once wn has risen, which is when w falls. The holds therefore release after the drains stop, by construction, about 2 us later at tt. |
-| Tail boost (MT1, MT2) | none | ten M9 units (about 1 uA at tt) into the tail while w is high | After a short EN-low pulse GATE sits at VIN with no input error. The zero-load tail of about 0.1 uA moved GATE back at 15 to 40 mV/us. |
+| Tail boost (MT1, MT2) | none | ten M9 units (about 1 uA at tt) into the tail until hb has ramped down | hb is a second timer like hd (MH3, MH4, CH2 of about 1 pF), so the boost lasts about 11 us past the window (tt). The ea's output then settles on the boosted tail after a long EN-low pulse instead of on the zero-load tail of about 0.1 uA. |
+| Slew-boost holds (MZ1, MZ2) | none | za and xb held at VSS while w is high | On the boosted tail the down boost lifted VOUT at up to 1 V/us after a long pulse and overshot by 80 mV (ff_hot); the ea then integrated the overshoot. |
+| EN pull-up of GATE (M12) | W=1 L=0.5 | W=0.42 L=8 | GATE now rises to within 0.1 V of VIN about 3 us after EN falls (tt). A 0.2 or 1 us EN-low pulse leaves GATE near its level, so nothing has to bring it back from VIN. With EN low at rest GATE stays within 0.2 mV of VIN at 105 C (off bench). |
 | Up-side leak (MSB5) | about 10 to 25 nA on vbn, against a copy of M1's current of 3 to 15 nA | removed | MSB2 already sinks 1.5/8 of M2's current against MSB1's 1/8 of M1's, so once the excess has gone xb is pulled down by a current that scales with the tail. The fixed leak held xb shut at zero load (ratio 9.5 at tt, never at ss_cold). |
 | Down-side leak (MSA7) | W=0.42 L=8 on vbn | the same device on n3 | It now sinks about a tenth of M2's current. The down boost opens at a ratio near 2.4 at every corner instead of 2.25 to 2.64 as the fixed leak moved it with the tail. |
 
@@ -25,48 +28,60 @@ falls 6.3 us after EN and hd crosses 0.5 V 2.0 us later, when pv is 11 mV below 
 
 enable_pulse_recovery (us) and enable_pulse_excursion (mV) at zero load, EN-low pulses of 0.2,
 1, 5 and 20 us. The excursion is the larger of the fall below VOUT's level at EN's return
-(sag) and the rise above its settled level (rise).
+and the rise above its settled level.
 
 | Corner | Circuit | Recovery 0.2 / 1 / 5 / 20 us | Worst excursion |
 |---|---|---|---|
 | tt | before | 6.62 / 9.20 / 15.98 / 17.28 | 86.7 (20 us, rise) |
-| tt | now | 3.22 / 3.08 / 11.31 / 11.75 | 58.1 (20 us, rise) |
-| ss_cold | before | 7.24 / 11.90 / 20.40 / 21.27 | 97.8 (0.2 us, sag) |
-| ss_cold | now | 4.17 / 4.93 / 15.57 / 19.57 | 66.7 (0.2 us, sag) |
+| tt | now | 1.12 / 0 / 9.58 / 9.49 | 37.8 (20 us, rise) |
+| ss_cold | before | 7.24 / 11.90 / 20.40 / 21.27 | 97.8 (0.2 us, fall) |
+| ss_cold | now | 0 / 0 / 3.48 / 13.56 | 29.2 (20 us, fall) |
 | ff_hot | before | 4.15 / 4.18 / 4.03 / 3.48 | 77.0 (20 us, rise) |
-| ff_hot | now | 0 / 0.47 / 7.74 / 3.62 | 79.1 (20 us, rise) |
+| ff_hot | now | 1.26 / 0 / 0.51 / 1.67 | 47.4 (20 us, rise) |
 
-The wake-up at zero load is 0.83 / 1.82 / 0.39 us (tt / ss_cold / ff_hot). On the same scratch
-netlist the specification's rows read: iq 11.9857 uA at tt (11.9859 before the repair),
-undershoot 169.9 / 155.0 / 176.0 mV, undershoot_hot 185.3 mV at tt, undershoot_after_enable
-155.1 to 176.0 mV worst, loop without mismatch at the sixteen loads at least 78.8 / 79.0 /
-71.9 deg and 15.1 / 17.3 / 13.9 dB. supply_fall_excursion is 75.1 / 84.0 / 66.9 mV, as before
-the repair on the same scratch netlist (75.3 / 84.2 mV at tt / ss_cold), so the lumped 25 fF
-alone keep it over 60 mV.
+On the same netlists: the wake-up at zero load is 1.90 / 4.26 / 1.88 us (tt / ss_cold / ff_hot)
+with up to 37 mV of overshoot at ff_hot, and 1.68 / 3.03 / 0.89 us at 1 mA, slower than before
+because the down boost is held during the window. iq is 11.9856 uA at tt (11.9859 before the
+repair), undershoot 169.8 / 155.0 / 176.0 mV, undershoot_hot 185.2 mV at tt, and
+undershoot_after_enable at most 176.4 mV (ff_hot, 15 us). supply_fall_excursion is 75.2 /
+84.0 / 66.9 mV, as before the repair on the same netlists (75.3 / 84.2 mV at tt / ss_cold), so
+the lumped 25 fF alone keep it over 60 mV.
 
-## Attempts on the pulses
+## Attempts
 
-What remains is the return after the 5 and 20 us pulses and the sag after the 0.2 us pulse at
-ss_cold. The traces show the same sequence every time. The down boost brings GATE from VIN,
-VOUT overshoots by 20 to 30 mV (80 mV at ff_hot, where VOUT rises at 1 V/us), and the ea
-integrates the overshoot: GATE climbs 0.15 to 0.3 V above its rest while VOUT can fall only at
-the follower's sink rate (5 to 15 mV/us). When the window closes, the tail falls back to its
-zero-load value and GATE needs more than 10 us to come down, so VOUT sags to the down boost's
-threshold, about 40 mV below target and outside the 2 % band.
+The traces show the same sequence after every long pulse. GATE comes back from VIN, VOUT
+overshoots by 20 to 30 mV (80 mV at ff_hot, where VOUT rises at 1 V/us), and the ea integrates
+the overshoot: GATE climbs 0.15 to 0.3 V above its rest while VOUT can fall only at the
+follower's sink rate (5 to 15 mV/us). Once the tail falls back to its zero-load value, GATE
+needs more than 10 us to come down, and VOUT sags to the down boost's threshold, about 40 mV
+below target and outside the 2 % band. After a short pulse GATE had been pulled to VIN by M12
+with no input error to bring it back.
 
-| # | Change (on the design above unless named) | Recovery, worst (us) | Worst excursion (mV) |
+| # | Change | Recovery, worst (us) | Worst excursion (mV) |
 |---|---|---|---|
-| 1 | Tail boost 0.3 uA instead of 1 uA | 15.00 tt, 18.75 ss_cold | 80.0 (ss_cold, 0.2 us) |
-| 2 | Both slew boosts held shut while w is high | 12.23 tt, 16.97 ss_cold | 75.3 (ss_cold, 0.2 us) |
-| 3 | Same, with a 3 uA tail boost | 11.06 tt, 20.84 ss_cold | 83.8 (ff_hot, 20 us); zero-load wake 4.2 us at ff_hot |
-| 4 | Down boost's ratio lowered to 1.29 while w is high (a switched extra copy of M2's current on ya) | 11.80 tt, 19.93 ss_cold | 81.6 (ff_hot, 20 us); 0.2 us sag 38.8 tt, 55.2 ss_cold |
-| 5 | As 4, and 0.3 uA more tail while hd is high | 11.68 tt, 20.41 ss_cold | 83.7 (ff_hot, 20 us) |
-| 6 | Tail boost switched by hd (CH W=8), so it outlasts w by about 4 us | 12.66 tt, 19.99 ss_cold | 80.7 (ff_hot, 20 us) |
-| 7 | A clamp while w is high: a replica of four pass units against one MB1 unit pulls GATE down through a pfet while the replica carries less | 14.36 tt, 15.69 ss_cold | 80.7 (ff_hot, 20 us); 0.2 us sag 19.3 tt, 57.7 ss_cold |
-| 8 | As 7 with four MB1 units | 17.58 tt | 140.7 (ff_hot, 5 us): the replica's drain sits far below VOUT, and DIBL at L=0.18 moves the clamp level below GATE's rest at tt and ff_hot |
-| 9 | Down boost's limit MSL halved (W=6) | 12.17 tt, 16.86 ss_cold | 69.9 (ss_cold, 0.2 us), 67.8 (ff_hot, 20 us) |
+| 1 | Holds on hd, leaks on n3 or removed, 1 uA tail boost while w is high | 11.75 tt, 19.57 ss_cold | 79.1 (ff_hot, 20 us) |
+| 2 | As 1 with a 0.3 uA tail boost | 15.00 tt, 18.75 ss_cold | 80.0 (ss_cold, 0.2 us) |
+| 3 | As 1, both slew boosts held shut while w is high | 12.23 tt, 16.97 ss_cold | 75.3 (ss_cold, 0.2 us) |
+| 4 | As 3 with a 3 uA tail boost | 11.06 tt, 20.84 ss_cold | 83.8 (ff_hot, 20 us) |
+| 5 | As 1, the down boost's ratio lowered to 1.29 while w is high (a switched extra copy of M2's current on ya) | 11.80 tt, 19.93 ss_cold | 81.6 (ff_hot, 20 us) |
+| 6 | As 5 with 0.3 uA more tail while hd is high | 11.68 tt, 20.41 ss_cold | 83.7 (ff_hot, 20 us) |
+| 7 | As 1 with the tail boost switched by hd (CH W=8), so it outlasts w by about 4 us | 12.66 tt, 19.99 ss_cold | 80.7 (ff_hot, 20 us) |
+| 8 | As 1 with a clamp while w is high: a replica of four pass units against one MB1 unit pulls GATE down through a pfet while the replica carries less | 14.36 tt, 15.69 ss_cold | 80.7 (ff_hot, 20 us) |
+| 9 | As 8 with four MB1 units | 17.58 tt | 140.7 (ff_hot, 5 us): the replica's drain sits far below VOUT, and DIBL at L=0.18 moves the clamp level below GATE's rest at tt and ff_hot |
+| 10 | As 1 with the down boost's limit MSL halved (W=6) | 12.17 tt, 16.86 ss_cold | 69.9 (ss_cold, 0.2 us) |
+| 11 | As 1 with the tail boost on a second timer hb (CH2 W=16) | 10.48 tt, 16.84 ss_cold | 80.7 (ff_hot, 20 us) |
+| 12 | As 11 with both slew boosts held while w is high | 9.83 tt, 17.52 ss_cold | 75.8 (ss_cold, 0.2 us) |
+| 13 | As 12 with a 2 uA tail boost | 16.08 tt, 14.09 ss_cold | 71.8 (ff_hot, 20 us) |
+| 14 | As 12 with CH2 W=32 | 9.75 tt, 13.90 ss_cold | 75.9 (ss_cold, 0.2 us) |
+| 15 | As 14 with the down boost free during the window | 10.30 tt, 13.63 ss_cold | 80.7 (ff_hot, 20 us) |
+| 16 | As 14 with M12 W=0.42 L=8: the design | 9.58 tt, 13.56 ss_cold | 47.4 (ff_hot, 20 us) |
+| 17 | As 16 with MH4 at L=8, the boost twice as long | 9.61 tt, 13.47 ss_cold | 49.3 (ff_hot, 20 us) |
+| 18 | As 16 with the tail boost at 0.5 uA (MT2 W=4) | 5.98 tt, 19.28 ss_cold | 44.0 (ss_cold, 20 us) |
+| 19 | As 16 with the up boost held until hb has ramped down | 9.61 tt, 13.53 ss_cold | 47.3 (ff_hot, 20 us) |
 
-None met both rows at every corner. Attempts 7 and 8 show that a clamp on GATE's upward
-excursion would need its replica at VOUT's drain voltage to track the pass array. The design
-keeps the smallest change that moved every corner the right way. The two rows are on
-signoff/pending with the figures of the redrawn ea.
+Attempts 8 and 9 show that a clamp on GATE's upward excursion would need its replica at VOUT's
+drain voltage to track the pass array. The one case left is the return after a 20 us pulse at
+ss_cold. There the boosted tail of about 0.5 uA brings GATE below its rest, VOUT overshoots by
+25 mV and GATE winds up to 1.05 V (rest 0.81 V); VOUT sags to 1.168 V before the boosted loop
+brings GATE back, and the return ends 13.5 us after EN. A smaller boost leaves VOUT sagging
+longer after EN returns (attempt 18) and a larger one rings at tt (attempt 13).
