@@ -383,3 +383,81 @@ signoff/guest_rail.toml model`` at each corner with the extracted core; the test
      - tests/test_model.py (test_chain_bound_and_floating_fol, test_stale_raw_file_is_removed);
        run: within 0.1 mV on VOUT, VFB, GATE and SENSE, 2.3 mV on aux.
 
+
+Review of the transitions on the drawn ea
+-----------------------------------------
+
+A review of the sleep-to-load transitions on the drawn ea found that three rows of the project's
+own met with the ea as a schematic were lost to the drawing, and two more faults that no row
+saw. Its cases T1 to T5 are below. The figures marked *run 4* come from the whole ``signoff run
+signoff/guest_rail.toml`` with the redrawn ea, sac and follower extracted (capacitance only);
+*scratch* marks ``signoff sim`` runs with the ea as a schematic plus 25 fF on each small node
+and sac and follower extracted (doc/notes/transitions_drawn.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run and result
+   * - T1
+     - End of the wake-up window at ss_cold, zero load: the lvt holds on bx and bu released about
+       0.5 us before the standard-Vt inverters dropped w, while pv was 120 mV below its rest, so
+       the rise path lifted GATE and VOUT dipped 50 mV (wake_zero_load 11.67 us).
+     - serious
+     - The holds are standard nfets on hd, a node that MH1 keeps at VIN while the window is
+       open and that starts to ramp down only when wn rises, which is when w falls. The holds
+       release about 2 us after the drains stop, whatever the devices' thresholds.
+     - Own row wake_zero_load, every corner: 1.43, 3.14 and 0.64 us (tt, ss_cold, ff_hot; run 4), against 11.67 us at ss_cold before; scratch at ss_cold: hd crosses
+       0.5 V 2.0 us after w falls, pv 11 mV below its rest. Five crossings (``make
+       crossings``): 0.83 to 2.04 us at zero load and 1 mA. Met.
+   * - T2
+     - The drawn ea ran every net to spines at its left edge: 2.24 pF of wiring, 52 to 119 fF on
+       nodes that carry nanoamperes.
+     - serious
+     - layout/ea.tcl redrawn by signal flow with local spines for the small nodes; the schematic
+       was tuned with 25 fF on each of them. ``make layout`` prints the wiring per node
+       (scripts/wiring.py).
+     - ``make layout``: 1104 fF of wiring in the ea (1.0 pF budget, 2244 fF before); tw, wn, bu,
+       pu, ya and pv within 25 fF, w 36.6, bx 58.0, na 31.7, za 39.3, xb 34.9, pg 46.6, hd
+       32.2 and hb 35.2 fF over it (doc/datasheet.md, Layout). ``signoff run
+       signoff/ea.toml``: SIGNOFF PASS. Budget missed on the total and on eight nodes.
+   * - T3
+     - After a 0.2 us EN-low pulse at zero load GATE sat at VIN with no input error and came back
+       on the zero-load tail: VOUT sagged 104 mV (tt) and 124 mV (ss_cold).
+     - serious
+     - M12 is W=0.42 L=8, so a short EN-low pulse leaves GATE near its level. Each return of EN
+       boosts the tail by about 1 uA, whatever the input error, until hb has ramped down about
+       11 us after the window (tt).
+     - Own rows enable_pulse_recovery and enable_pulse_excursion at 0.2, 1, 5 and 20 us, every
+       corner: enable_pulse_excursion 50.0 mV worst (ff_hot, 20 us; run 4), met at
+       every corner and crossing; enable_pulse_recovery met at every corner and pulse but one,
+       13.99 us after a 20 us pulse at ss_cold (run 4), and at the crossings 10.38 us (ss, 105 C)
+       and 16.83 us (ss, -40 C, RC low) after 20 us. On signoff/pending after nineteen recorded
+       attempts.
+   * - T4
+     - The up side of the slew boost never opened at zero load: the fixed leak MSB5 (11 to 25
+       nA) exceeded the copy of M1's current (3 to 15 nA). VOUT overshot 85 mV after a 20 us
+       pulse and returned after 17 to 27 us.
+     - serious
+     - MSB5 is removed: MSB2's excess over MSB1 pulls xb down in proportion to the tail. The
+       za leak MSA7 moved from vbn to n3, so the down boost opens near a ratio of 2.4 at every
+       corner.
+     - As T3; scratch before and after at 20 us: 86.7 to 37.8 mV (tt), 77.0 to 47.4 mV (ff_hot).
+   * - T5
+     - The transition circuitry took margin from the specification's rows: undershoot 197.4 to
+       213.0 mV, gain margin 13.77 to 11.57 dB, phase margin 67.5 to 59.9 deg (58.1 between),
+       iq 11.64 to 11.98 uA.
+     - risk
+     - The repair adds no current at rest: every new path is switched by the window or its two
+       timers. The two leaks that set dead zones now scale with the tail. The transition benches
+       run with mismatch by a make target.
+     - Run 4, all at ff_hot with mismatch: undershoot 190.2 mV, gain margin 12.45 dB, phase
+       margin 67.6 deg at the locked loads and 67.7 deg between them; iq 11.9845 uA at tt
+       (11.984 uA printed by the former run). ``make mismatch`` (five samples, ss_cold and
+       ff_hot, once): undershoot_after_enable 193.3 mV and enable_pulse_excursion 49.6 mV met;
+       enable_pulse_recovery 14.56 us (ss_cold, 20 us, and 12.66 us after 5 us in one sample)
+       and supply_fall_excursion 90.6 mV missed, as without mismatch.

@@ -84,7 +84,32 @@ At the three crossings at 105 C the largest difference is at 200 uA: 78.21 again
 RC high), 74.79 against 72.88 deg (ff, 1.6 V) and 76.44 against 73.02 deg (ff, RC high), equations
 against transistors.
 
-## Transition benches with the redrawn ea
+## Transition benches with the repaired window
+
+`scripts/crossings.sh en_toggle wake step_wake line_fall ea_block` ran once after the window's
+end, the tail boost and the slew boost's leaks were repaired and the ea was redrawn compactly
+(doc/notes/transitions_drawn.md), with ea, sac and follower extracted (capacitance only), the
+same netlists as the sign-off run recorded in the README. en_toggle runs at zero load with EN low
+for 0.2, 1, 5 and 20 us, and wake at zero load (the window's end) and at 1 mA. Figures are in us
+for wake and en_toggle and in mV otherwise.
+
+| Crossing | wake 0 / 1 mA | en_toggle recovery, 0.2 / 1 / 5 / 20 us | en_toggle excursion, worst | line_fall | step_wake, worst of 10 to 45 us | ea_block pm_deg_0ma, undershoot |
+|---|---|---|---|---|---|---|
+| ss, 1.6 V, 105 C, RC high | 1.42 / 1.46 | 5.69 / 0 / 1.89 / 10.38 | 36.2 (20 us) | 87.5 | 205.0 (45 us) | 75.8 deg, 194.5 mV |
+| ff, 1.98 V, -40 C, RC low | 1.63 / 1.32 | 0 / 1.71 / 8.20 / 7.75 | 35.7 (20 us) | 61.4 | 151.6 (45 us) | 71.3 deg, 139.9 mV |
+| ff, 1.6 V, 105 C, RC low | 0.83 / 0.85 | 1.31 / 0 / 0.81 / 2.02 | 42.1 (20 us) | 68.9 | 193.3 (45 us) | 70.3 deg, 196.2 mV |
+| ss, 1.6 V, -40 C, RC low | 2.04 / 1.60 | 0.83 / 0 / 8.47 / 16.83 | 44.5 (20 us) | 78.9 | 160.2 (45 us) | 76.5 deg, 145.5 mV |
+| ff, 1.98 V, 105 C, RC high | 1.17 / 1.19 | 1.75 / 0 / 0.80 / 2.99 | 34.6 (0.2 us) | 81.5 | 197.9 (45 us) | 70.3 deg, 179.8 mV |
+
+wake_zero_load, wake_up, enable_pulse_excursion and undershoot_after_enable were met at every
+crossing. The two rows in signoff/pending miss here as they do at ss_cold: enable_pulse_recovery
+after the 20 us pulse at ss, 105 C (10.38 us) and at ss, -40 C, RC low (16.83 us), and
+supply_fall_excursion at all five (87.5 mV worst). The case left unmended by the former run (VOUT
+3.8 % low 10 us after EN at ss, -40 C, RC low) is gone: VOUT is within 2 % 2.04 us after EN at
+zero load, and the step at 10 us gives 140.8 mV. The crossings with mismatch samples were not
+run.
+
+## Transition benches with the former drawing of the ea
 
 `scripts/crossings.sh wake en_toggle line_fall step_wake ea_block` ran once with the redrawn ea,
 sac and follower extracted (capacitance only), the same netlists as the sign-off run recorded in

@@ -9,7 +9,7 @@ sensing-and-control pair (sac) and the output follower simulated from their extr
 (capacitance only), and bias, pass array, divider and output capacitor from their schematics with
 estimated wire loads; the tables call this the extracted core. Figures marked *run* come from the
 whole `signoff run signoff/guest_rail.toml` (three corners, mismatch where the configuration asks
-for it). That run met every row of the specification. Three rows of the project's own on
+for it). That run met every row of the specification. Two rows of the project's own on
 sleep-to-load transitions miss at ss_cold and stand in signoff/pending (see Open items), so the
 configuration is not signed off. Figures marked *sim* come from `signoff sim` of one bench and
 name it. Figures marked *model* come from the Python model (guest_rail/model.py) in the same
@@ -39,31 +39,31 @@ All rows are from the same whole run, with the extracted core.
 |---|---|---|---|---|---|
 | Quiescent current | zero load, EN high, settled | 11.98 uA | | at most 30 (stretch 12) | run, iq |
 | Output voltage error | 0 and 5 mA, nominal devices | 0.54 % | | at most 3 % | run, vout |
-| Output voltage error | 0 and 5 mA, 1.6 and 1.98 V, 20 mismatch samples | 1.58 % (1.6 V) | 1.72 % (ss_cold, 1.6 V) | at most 3 % | run, vout |
-| Phase margin | 0, 50, 100, 200 uA, 1 mA, 5 mA, 10 mismatch samples | 68.6 deg (0 uA) | 66.7 deg (ff_hot, 200 uA) | at least 45 deg | run, loop |
-| Phase margin between | 10, 20, 130, 160, 250, 300, 400, 500, 700 uA, 2 mA, 10 samples | 72.8 deg (250 uA) | 64.2 deg (ff_hot, 250 uA) | at least 45 deg (project's row) | run, loop |
-| Gain margin | the sixteen loads above, 10 samples | 13.2 dB (400 uA) | 12.3 dB (ff_hot, 500 uA) | at least 10 dB (project's row) | run, loop |
-| Undershoot | 0 to 5 mA in 1 us | 178.0 mV | 190.4 mV (ff_hot) | at most 250 mV | run, step |
-| Undershoot, hot | 0 to 5 mA in 1 us, 105 C at each process corner | 198.6 mV (tt devices, 105 C) | 204.6 mV (ss, 105 C) | at most 250 mV (project's row) | run, step |
-| Undershoot soon after EN | 0 to 5 mA in 1 us, 10, 15, 20, 30 and 45 us after EN rises | 178.0 mV (45 us) | 190.4 mV (ff_hot, 45 us) | at most 250 mV (project's row) | run, step_wake |
-| Kick on the load step | VOUT above its level before the 0 to 5 mA step, during the edge | 37.6 mV | 58.4 mV (ff_hot) | none | run, step |
-| Overshoot | 5 mA to 0 in 1 us | 129.3 mV | 131.6 mV (ff_hot) | stretch 120 mV, missed | run, step |
-| Ringing | 20 uA probe 1 us after the release | 6.8 % | 19.4 % (ff_hot) | none | run, step |
+| Output voltage error | 0 and 5 mA, 1.6 and 1.98 V, 20 mismatch samples | 1.34 % (1.6 V) | 1.53 % (ss_cold, 1.6 V) | at most 3 % | run, vout |
+| Phase margin | 0, 50, 100, 200 uA, 1 mA, 5 mA, 10 mismatch samples | 68.1 deg (0 uA) | 67.6 deg (ff_hot, 0 uA) | at least 45 deg | run, loop |
+| Phase margin between | 10, 20, 130, 160, 250, 300, 400, 500, 700 uA, 2 mA, 10 samples | 75.4 deg (250 uA) | 67.7 deg (ff_hot, 250 uA) | at least 45 deg (project's row) | run, loop |
+| Gain margin | the sixteen loads above, 10 samples | 13.3 dB (500 uA) | 12.4 dB (ff_hot, 500 uA) | at least 10 dB (project's row) | run, loop |
+| Undershoot | 0 to 5 mA in 1 us | 177.4 mV | 190.2 mV (ff_hot) | at most 250 mV | run, step |
+| Undershoot, hot | 0 to 5 mA in 1 us, 105 C at each process corner | 198.4 mV (tt devices, 105 C) | 204.0 mV (ss, 105 C) | at most 250 mV (project's row) | run, step |
+| Undershoot soon after EN | 0 to 5 mA in 1 us, 10, 15, 20, 30 and 45 us after EN rises | 177.4 mV (45 us) | 190.2 mV (ff_hot, 45 us) | at most 250 mV (project's row) | run, step_wake |
+| Kick on the load step | VOUT above its level before the 0 to 5 mA step, during the edge | 37.9 mV | 58.4 mV (ff_hot) | none | run, step |
+| Overshoot | 5 mA to 0 in 1 us | 129.2 mV | 131.6 mV (ff_hot) | stretch 120 mV, missed | run, step |
+| Ringing | 20 uA probe 1 us after the release | 6.6 % | 18.8 % (ff_hot) | none | run, step |
 | Supply rejection | 100 kHz, 5 mA | 27.4 dB | 25.3 dB (ss_cold) | at least 20 dB | run, psrr |
 | Supply rejection | 1 kHz, 5 mA | 48.0 dB | 46.3 dB (ss_cold) | none | run, psrr |
-| Line transient | VIN 1.6 to 1.98 V and back in 1 us, 0 and 5 mA | 87.2 mV (0 mA), 30.8 mV (5 mA) | 92.3 mV (ff_hot, 0 mA) | stretch 120 mV | run, line |
-| Supply fall | VIN 1.98 to 1.60 V in 5 us, zero load | 75.4 mV | 83.3 mV (ss_cold) | at most 60 mV (project's row), missed | run, line_fall |
-| Wake-up time | EN rising to within 2 % of final, 1.2 kOhm load | 0.83 us | 1.68 us (ss_cold) | at most 10 us | run, wake |
-| Wake-up time, zero load | EN rising to within 2 % of final | 0.82 us | 1.70 us (ss_cold) | at most 10 us (project's row) | run, wake |
-| Return after EN low | zero load, EN low for 0.2, 1, 5 and 20 us, from EN's return to within 2 % | 14.27 us (20 us low) | 20.43 us (ss_cold, 20 us low) | at most 10 us (project's row), missed | run, en_toggle |
-| Excursion after EN low | zero load, the same pulses, fall below VOUT at EN's return or rise above the settled level | 59.4 mV (20 us low) | 83.1 mV (ff_hot, 20 us low) | at most 60 mV (project's row), missed | run, en_toggle |
-| Inrush current | during wake-up, 1.2 kOhm load / zero load | 1.63 / 0.68 mA | 1.93 / 1.20 mA (ff_hot) | none | run, wake |
-| Wake-up overshoot | zero load | 14.5 mV | 13.9 mV (ss_cold) | none | run, wake |
+| Line transient | VIN 1.6 to 1.98 V and back in 1 us, 0 and 5 mA | 87.7 mV (0 mA), 30.8 mV (5 mA) | 92.6 mV (ff_hot, 0 mA) | stretch 120 mV | run, line |
+| Supply fall | VIN 1.98 to 1.60 V in 5 us, zero load | 76.0 mV | 84.0 mV (ss_cold) | at most 60 mV (project's row), missed | run, line_fall |
+| Wake-up time | EN rising to within 2 % of final, 1.2 kOhm load | 1.39 us | 2.62 us (ss_cold) | at most 10 us | run, wake |
+| Wake-up time, zero load | EN rising to within 2 % of final | 1.43 us | 3.14 us (ss_cold) | at most 10 us (project's row) | run, wake |
+| Return after EN low | zero load, EN low for 0.2, 1, 5 and 20 us, from EN's return to within 2 % | 9.91 us (5 us low) | 13.99 us (ss_cold, 20 us low) | at most 10 us (project's row), missed | run, en_toggle |
+| Excursion after EN low | zero load, the same pulses, fall below VOUT at EN's return or rise above the settled level | 39.2 mV (20 us low) | 50.0 mV (ff_hot, 20 us low) | at most 60 mV (project's row) | run, en_toggle |
+| Inrush current | during wake-up, 1.2 kOhm load / zero load | 1.52 / 0.56 mA | 1.75 / 0.75 mA (ff_hot) | none | run, wake |
+| Wake-up overshoot | zero load | 2.3 mV | 4.6 mV (ss_cold) | none | run, wake |
 | Start-up with VIN | VIN from 0 V in 50 us, EN tied to VIN, 1.2 kOhm | 0.48 % error | 0.55 % (ss_cold) | at most 3 % | run, ramp |
-| Fast start-up overshoot | VIN from 0 V in 10 us, EN tied to VIN, zero load | 16.3 mV over 1.2 V | 20.5 mV (ss_cold) | stretch 120 mV | run, ramp_fast |
+| Fast start-up overshoot | VIN from 0 V in 10 us, EN tied to VIN, zero load | 16.3 mV over 1.2 V | 20.6 mV (ss_cold) | stretch 120 mV | run, ramp_fast |
 | Disabled supply current | EN low, 105 C | 0.040 uA | 0.25 uA (ff_hot) | reported | run, off |
 | sac threshold | load at half the aux swing | 193.6 uA | 178.8 to 213.2 uA | reported | run, sac |
-| Model against transistors | largest phase-margin difference over the six loads, equations against the loop bench | 1.02 deg | 2.08 deg (ff_hot) | at most 5 deg | run, model |
+| Model against transistors | largest phase-margin difference over the six loads, equations against the loop bench | 1.00 deg | 2.08 deg (ff_hot) | at most 5 deg | run, model |
 | Output voltage error, model | systematic offset, divider and finite gain at six loads, plus 3 sigma | 1.65 % | 2.01 % (ff_hot) | at most 3 % (project's row) | model, run |
 | Output noise | 100 Hz to 100 kHz, 5 mA | 51.7 uVrms | 51.9 uVrms (ss_cold) | stretch 100 uVrms | model, run |
 | Area | drawn boxes and schematic device outlines | 0.149 mm2 | | reported | run, area |
@@ -262,9 +262,10 @@ unity-gain frequencies within 4 % except at 200 uA, where the equations read 11 
 ![Supply rejection](plots/psrr.png)
 
 Supply rejection from VIN to VOUT at zero load, 1 mA and 5 mA, tt (`make plots`, bench psrr,
-extracted core). At 5 mA it is 48.0 dB at 1 kHz and 27.4 dB at 100 kHz and crosses 0 dB at 7.1 MHz,
-reaching -0.7 dB at 10 MHz, the end of the sweep. At 1 mA it dips below 0 dB between 5.0 and about
-7 MHz, to -0.9 dB near 5.6 MHz, so supply ripple there passes with a little gain. At zero load it
+extracted core). At 5 mA it is 48.0 dB at 1 kHz and 27.4 dB at 100 kHz and crosses 0 dB between
+6.3 and 7.9 MHz (points of the sweep), reaching -0.7 dB at 10 MHz, the end of the sweep. At 1 mA it
+dips below 0 dB between 5.0 and 6.3 MHz, to -0.8 dB near 5.6 MHz, so supply ripple there passes
+with a little gain. At zero load it
 is 42.6 dB at 100 Hz and falls to 7.0 dB at 100 kHz, near the zero-load loop's 39 kHz crossing;
 if your supply carries ripple near 100 kHz while the domain sleeps, filter it ahead of VIN.
 
@@ -278,9 +279,8 @@ Quiescent current at zero load against temperature, tt devices at 1.8 V (`make p
 
 EN and VOUT during wake-up into 1.2 kOhm (1 mA, solid) and at zero load (dashed) at tt, ss_cold
 and ff_hot (`make plots`, bench wake, extracted core). At 1 mA VOUT is within 2 % of its final
-value 1.32, 2.36 and 0.68 us after EN rises. At zero load it is 1.33, 11.67 and 0.65 us: at
-ss_cold VOUT overshoots by 22 mV while the wake-up window is open and dips when it closes, which
-is why wake_zero_load misses there (Open items).
+value 1.39, 2.62 and 0.67 us after EN rises, and at zero load 1.43, 3.14 and 0.64 us, with at
+most 4.7 mV of overshoot.
 
 ![Output noise](plots/model_noise.png)
 
@@ -312,10 +312,13 @@ its replica are drained to their rest levels, which the rising VOUT would otherw
 VIN for tens of microseconds, and the boost and the rise path are held off. A slew boost adds up
 to a few uA to the input pair's tail while one branch of the pair carries about 2.4 times the other
 (VOUT low) or 1.5 times (VOUT high). It reads only VFB and VREF, and at rest it draws about
-36 nA (iq at tt, schematic ea with and without it). The window also adds about 1 uA to the tail while it is open, so that the pass gate comes back
-from VIN after every return of EN, and its holds release about 2 us after its drains stop,
-ordered from the one signal that ends the window (doc/notes/transitions_drawn.md). Three rows of
-the project's own on these transitions miss on the drawn ea (see Open items).
+36 nA (iq at tt, schematic ea with and without it). The window's holds release about 2 us after its drains stop, ordered from the one signal that
+ends the window, and a second timer keeps about 1 uA more in the tail until some 11 us after it
+(tt), whatever the input error, so that the ea settles on a fast tail after every return of EN.
+Both sides of the slew boost are held shut while the window is open, and EN pulls the pass gate
+up over microseconds, so a short EN-low pulse leaves it near its level
+(doc/notes/transitions_drawn.md). Two rows of the project's own on these transitions miss on the
+drawn ea (see Open items).
 
 ## Operating limits
 
@@ -344,54 +347,55 @@ not rely on the loop or the transients there.
 ### Toggling EN
 
 When EN falls, the pass gate is pulled to VIN and every block stops, so your load alone discharges
-the 200 pF output. When EN rises again, the wake-up window adds about 1 uA to the ea's tail and,
-with the slew boost, brings the pass gate down. "Back within 2 %" counts from the rising edge of
+the 200 pF output. When EN rises again, the ea's tail is boosted by about 1 uA for some 15 us and brings the pass
+gate down. "Back within 2 %" counts from the rising edge of
 EN to the last time VOUT is more than 2 % from its level before EN fell. The table is at zero
 load (run, bench en_toggle, the enable_pulse_recovery and enable_pulse_excursion rows, extracted
 core).
 
 | Corner | EN low for | VOUT when EN rises | Lowest / highest VOUT after | Back within 2 % after |
 |---|---|---|---|---|
-| tt | 0.2 us | 1.204 V | 1.146 / 1.214 V | 3.34 us |
-| tt | 1 us | 1.186 V | 1.153 / 1.221 V | 3.17 us |
-| tt | 5 us | 1.147 V | 1.129 / 1.230 V | 11.61 us |
-| tt | 20 us | 1.024 V | 1.007 / 1.260 V | 14.27 us |
-| ss_cold | 0.2 us | 1.204 V | 1.136 / 1.210 V | 4.31 us |
-| ss_cold | 1 us | 1.195 V | 1.137 / 1.218 V | 5.15 us |
-| ss_cold | 5 us | 1.152 V | 1.123 / 1.225 V | 16.16 us |
-| ss_cold | 20 us | 1.048 V | 1.025 / 1.239 V | 20.43 us |
-| ff_hot | 0.2 us | 1.199 V | 1.185 / 1.207 V | 0.00 us |
-| ff_hot | 1 us | 1.183 V | 1.171 / 1.216 V | 0.57 us |
-| ff_hot | 5 us | 1.138 V | 1.126 / 1.242 V | 8.11 us |
-| ff_hot | 20 us | 0.986 V | 0.975 / 1.288 V | 3.80 us |
+| tt | 0.2 us | 1.199 V | 1.181 / 1.226 V | 1.05 us |
+| tt | 1 us | 1.190 V | 1.182 / 1.208 V | 0.00 us |
+| tt | 5 us | 1.157 V | 1.134 / 1.226 V | 9.91 us |
+| tt | 20 us | 1.033 V | 1.015 / 1.240 V | 9.79 us |
+| ss_cold | 0.2 us | 1.196 V | 1.185 / 1.217 V | 0.00 us |
+| ss_cold | 1 us | 1.192 V | 1.186 / 1.204 V | 0.00 us |
+| ss_cold | 5 us | 1.158 V | 1.129 / 1.220 V | 3.68 us |
+| ss_cold | 20 us | 1.057 V | 1.027 / 1.226 V | 13.99 us |
+| ff_hot | 0.2 us | 1.203 V | 1.183 / 1.247 V | 1.28 us |
+| ff_hot | 1 us | 1.200 V | 1.192 / 1.226 V | 0.00 us |
+| ff_hot | 5 us | 1.160 V | 1.147 / 1.228 V | 0.54 us |
+| ff_hot | 20 us | 1.005 V | 0.994 / 1.255 V | 1.76 us |
 
-After the 5 and 20 us pulses VOUT overshoots, the ea integrates the overshoot and the pass gate
-is still high when the window closes, so VOUT sags once more before it settles
-(doc/notes/transitions_drawn.md). At light load, allow 15 us at tt and 21 us at ss_cold after EN
-rises before you rely on VOUT within 2 %, or keep EN high through short idle periods. At 1 mA
-the returns were 0.56 to 8.75 us on the former drawing of the ea (the 1 mA cases were not rerun
-on the redrawn ea).
+A short EN-low pulse leaves the pass gate near its level, because M12 pulls it up over
+microseconds, so VOUT hardly moves. After a 20 us pulse at ss_cold VOUT overshoots, the ea
+integrates the overshoot and VOUT sags once more before it settles
+(doc/notes/transitions_drawn.md). At light load, allow 14 us at ss_cold after EN rises before
+you rely on VOUT within 2 %, or keep EN high through short idle periods. At 1 mA the returns
+were 0.56 to 8.75 us on the former drawing of the ea (the 1 mA cases were not rerun on the
+redrawn ea).
 
 ### Loading soon after EN
 
 The wake-up time in the electrical characteristics is given at 1 mA. At zero load VOUT needs
-0.82 us at tt, 1.70 us at ss_cold and 0.40 us at ff_hot to come within 2 % of its settled value
+1.43 us at tt, 3.14 us at ss_cold and 0.64 us at ff_hot to come within 2 % of its settled value
 (run, wake). A 0 to 5 mA step with a 1 us edge from zero load, at a given delay after EN rises
 from the settled off state, undershoots as below (run, step_wake, the undershoot_after_enable
 row, extracted core).
 
 | Step after EN | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 10 us | 161.5 mV | 153.6 mV | 166.2 mV |
-| 15 us | 173.0 mV | 159.2 mV | 180.6 mV |
-| 20 us | 174.2 mV | 160.4 mV | 186.5 mV |
-| 30 us | 177.0 mV | 162.8 mV | 189.8 mV |
-| 45 us | 178.0 mV | 163.9 mV | 190.4 mV |
+| 10 us | 144.2 mV | 135.9 mV | 152.9 mV |
+| 15 us | 164.5 mV | 147.8 mV | 180.1 mV |
+| 20 us | 175.2 mV | 160.7 mV | 185.6 mV |
+| 30 us | 176.3 mV | 163.2 mV | 189.5 mV |
+| 45 us | 177.4 mV | 163.4 mV | 190.2 mV |
 
 Every delay from 10 us on stays within the 250 mV of the load-step row, so the domain may take
-its full load 10 us after EN rises at the three corners. At the crossing of ss devices at -40 C
-with low resistors and capacitors, VOUT at zero load was still 3.8 % low 10 us after EN with the former drawing of the ea, so allow
-15 us there (doc/crossings.md). Earlier steps were not simulated.
+its full load 10 us after EN rises at the three corners and at the five crossings, where the
+worst is 205.0 mV (ss, 105 C) and VOUT at zero load is within 2 % of its final value 2.04 us
+after EN at the latest (doc/crossings.md). Earlier steps were not simulated.
 
 ## Layout
 
@@ -402,7 +406,7 @@ extracted total.
 
 | Block | Area | Wiring | Matching |
 |---|---|---|---|
-| ea | 12112 um2 | 1040 fF without the MIM plate pairs (1623 fF in signoff's count) | input pair M1/M2 in ABBA halves with end dummies; loads and mirrors symmetric in one row with the slew-boost copies at its ends; n3 mirror, tail mirror and droop detector (MB2 and the replica MV2, MV3 sharing MB3's centroid) each in one row with dummies; MB4 as four MB1-sized units around MB1 and the replica bias MV1; small nodes routed on local spines beside their groups; six MIM plates, each matched group wholly under one plate or under none; guard rings contacted on every side; 2 x 2 cut arrays on every plate connection (doc/notes/layout_ea_redraw.md) |
+| ea | 12221 um2 | 1104 fF without the MIM plate pairs (1697 fF in signoff's count) | input pair M1/M2 in ABBA halves with end dummies; loads and mirrors symmetric in one row with the slew-boost copies at its ends; n3 mirror, tail mirror and droop detector (MB2 and the replica MV2, MV3 sharing MB3's centroid) each in one row with dummies; MB4 as four MB1-sized units around MB1 and the replica bias MV1; small nodes routed on local spines beside their groups; six MIM plates, each matched group wholly under one plate or under none; guard rings contacted on every side; 2 x 2 cut arrays on every plate connection (doc/notes/layout_ea_redraw.md) |
 | sac | 1715 um2 | 112 fF | pair M6/M7 side by side in their own n-wells (bodies on sa and sf), mirrored, with dummy fingers; M1 on the axis between the two columns of ten M3 units; resistor strings side by side |
 | follower | 3762 um2 | 127 fF | M20 in the middle of the eight M21 units with end dummies, in one n-well on VOUT; MF1 to MF3 in one row with dummies |
 
@@ -413,14 +417,15 @@ on the drawing in layout/ea.tcl.
 
 | Node | Wiring | Node | Wiring |
 |---|---|---|---|
-| tw | 24.1 fF | za | 35.8 fF, over |
-| w | 28.0 fF, over | xb | 32.8 fF, over |
-| wn | 15.4 fF | pg | 47.7 fF, over |
-| bx | 57.8 fF, over | pv | 21.9 fF |
-| bu | 13.1 fF | hd | 33.1 fF, over |
-| pu | 12.8 fF | sl, slb, tb | 7.4, 18.9, 4.0 fF |
-| na | 31.7 fF, over | pw, pw2 | 3.6, 2.5 fF |
-| ya | 19.6 fF | whole ea | 1040 fF, over the 1.0 pF budget |
+| tw | 24.4 fF | xb | 34.9 fF, over |
+| w | 36.6 fF, over | pg | 46.6 fF, over |
+| wn | 15.6 fF | pv | 19.2 fF |
+| bx | 58.0 fF, over | hd | 32.2 fF, over |
+| bu | 13.6 fF | hb | 35.2 fF, over |
+| pu | 13.5 fF | sl, slb, tb | 7.5, 18.8, 2.9 fF |
+| na | 31.7 fF, over | pw, pw2 | 3.6, 2.4 fF |
+| ya | 19.6 fF | whole ea | 1104 fF, over the 1.0 pF budget |
+| za | 39.3 fF, over | | |
 
 The former drawing had 52 to 119 fF on these nodes and 2244 fF in all. bx reaches four matched
 groups and keeps 22 fF to VSS; pg keeps 11 fF to pv and 11 fF to VIN.
@@ -443,26 +448,25 @@ has no allowance for the routing between blocks.
 
 | Part | How it was estimated | Area |
 |---|---|---|
-| ea | drawn, Magic bounding box 148.8 x 81.4 um | 12112 um2 |
+| ea | drawn, Magic bounding box 150.1 x 81.4 um | 12221 um2 |
 | sac | drawn, Magic bounding box 32 x 53.595 um | 1715 um2 |
 | follower | drawn, Magic bounding box 35.64 x 105.84 um | 3772 um2 |
 | bias | schematic device outlines 326.3 um2, routing factor 1.5 | 489 um2 |
 | pass_array | 101 pfet outlines 1245.6 um2, routing factor 1.3 | 1619 um2 |
 | fb_divider | four res_high_po stripes and one 22 x 22 um MIM, 2097.6 um2, routing factor 1.2 | 2517 um2 |
 | cout_bank | 110 MIM units of 30 x 30 um, 114917 um2, routing factor 1.1 | 126408 um2 |
-| total | | 148633 um2 |
+| total | | 148742 um2 |
 
 Magic's box of the follower includes its pwell, which has no mask layer, so it is 0.26 % larger
 than the GDS box (3762.4 um2) in the follower's own sign-off run.
 
 ## Open items
 
-Three rows of the project's own on sleep-to-load transitions miss on the extracted core and
-stand in signoff/pending. The return after 5 and 20 us EN-low pulses at zero load takes up to
-20.43 us (ss_cold) against 10 us. VOUT rises 83.1 mV above its settled level after a 20 us pulse
-at ff_hot and falls 68.6 mV after a 0.2 us pulse at ss_cold, against 60 mV. A 5 us supply fall at
-zero load moves VOUT 83.3 mV at ss_cold against 60 mV, and the ea as a schematic with 25 fF on
-each small node already gives 84.0 mV there. The attempts are in doc/notes/transitions_drawn.md
-and doc/notes/wake_and_slew.md. The release overshoot (131.6 mV, ff_hot) stays above its 120 mV
-stretch band, which needs more follower current than the 12 uA stretch figure leaves. Seven
+Two rows of the project's own on sleep-to-load transitions miss on the extracted core and stand
+in signoff/pending. The return after a 20 us EN-low pulse at zero load takes 13.99 us at ss_cold
+against 10 us; every other pulse and corner is met. A 5 us supply fall at zero load moves VOUT
+84.0 mV at ss_cold against 60 mV, and the ea as a schematic with 25 fF on each small node
+already gives 84.0 mV there. The attempts are in doc/notes/transitions_drawn.md and
+doc/notes/wake_and_slew.md. The release overshoot (131.6 mV, ff_hot) stays above its 120 mV
+stretch band, which needs more follower current than the 12 uA stretch figure leaves. Eight
 small nodes of the ea and its total wiring are over their budget (Layout).

@@ -85,3 +85,40 @@ ss_cold. There the boosted tail of about 0.5 uA brings GATE below its rest, VOUT
 25 mV and GATE winds up to 1.05 V (rest 0.81 V); VOUT sags to 1.168 V before the boosted loop
 brings GATE back, and the return ends 13.5 us after EN. A smaller boost leaves VOUT sagging
 longer after EN returns (attempt 18) and a larger one rings at tt (attempt 13).
+
+## On the redrawn ea
+
+The whole `signoff run signoff/guest_rail.toml` with the redrawn ea (1104 fF of wiring, eight
+small nodes between 31.7 and 58.0 fF, doc/notes/layout_ea_redraw.md), sac and follower
+extracted gave these figures of the rows above.
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| enable_pulse_recovery, 0.2 / 1 / 5 / 20 us | 1.05 / 0 / 9.91 / 9.79 us | 0 / 0 / 3.68 / 13.99 us | 1.28 / 0 / 0.54 / 1.76 us | 10 us, missed at ss_cold, 20 us |
+| enable_pulse_excursion, worst pulse | 39.2 mV (20 us) | 30.4 mV (20 us) | 50.0 mV (20 us) | 60 mV |
+| wake_zero_load | 1.43 us | 3.14 us | 0.64 us | 10 us |
+| supply_fall_excursion | 76.0 mV | 84.0 mV | 68.9 mV | 60 mV, missed |
+| wake_up (1 mA) | 1.39 us | 2.62 us | 0.67 us | 10 us |
+| undershoot_after_enable, worst delay | 177.4 mV | 163.4 mV | 190.2 mV | 250 mV |
+
+The specification's rows that the transition circuitry had cost margin all came back: undershoot
+190.2 mV worst (213.0 mV with the former drawing), gain margin 12.45 dB (11.57 dB), phase margin
+67.6 deg at the locked loads and 67.7 deg between them (59.9 and 58.1 deg), all at ff_hot with
+mismatch. The zero-load current is 11.9845 uA at tt (11.984 uA printed by the former run), and
+every new path is switched by the window or its timers, so none of them draws current at rest.
+The output error with mismatch rose from 1.20 % to 1.53 % (ss_cold, 1.6 V, sample 17), within
+its 3 %. The same vout run with the ea as a schematic (25 fF lumps, this design) gives 1.20 % at
+most at ss_cold and 1.6 V, and its sample 17 has both slew boosts shut (za 0.1 mV, xb 27 mV). The
+mismatch draws of the extracted run follow the extracted devices, whose names and fingers
+changed with the drawing; the cause was not traced further.
+
+## With mismatch
+
+`make mismatch` (scripts/mismatch.sh, signoff/crossings/mismatch.toml) ran once on the redrawn
+ea: step_wake, en_toggle and line_fall with five mismatch samples at ss_cold and ff_hot, outside
+CI. undershoot_after_enable was 193.3 mV at worst (ff_hot, 45 us, sample 1) and
+enable_pulse_excursion 49.6 mV (ff_hot, 20 us, sample 4), both met. enable_pulse_recovery missed
+in six of 40 cases: after the 20 us pulse at ss_cold in every sample (13.72 to 14.56 us) and
+after the 5 us pulse at ss_cold in sample 4 (12.66 us). supply_fall_excursion missed in every
+sample, 90.6 mV at worst (ss_cold, sample 3). The same run on the schematic ea with 25 fF lumps
+before the tail boost's second timer (attempt 1) gave 187.7 mV, 20.63 us, 82.8 mV and 92.7 mV.
