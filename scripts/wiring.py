@@ -70,12 +70,14 @@ def main():
         per_node[a] += farads
         per_node[b] += farads
 
+    # A small node the extraction does not name cannot be reported
+    missing = [node for node in SMALL_NODES if node not in per_node]
+    if missing:
+        sys.exit(f"wiring: {args.netlist} names no net {', '.join(missing)}")
+
     print(f"wiring: {args.netlist}, MIM plate pairs left out ({skipped * 1e15:.1f} fF)")
     print(f"{'node':<8} {'wiring fF':>10} {'budget fF':>10}")
     for node in SMALL_NODES:
-        if node not in per_node:
-            print(f"{node:<8} {'absent':>10} {BUDGET_FF:>10.0f}")
-            continue
         femto = per_node[node] * 1e15
         flag = "  over" if femto > BUDGET_FF else ""
         print(f"{node:<8} {femto:>10.1f} {BUDGET_FF:>10.0f}{flag}")
