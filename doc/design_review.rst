@@ -437,7 +437,7 @@ and sac and follower extracted (doc/notes/transitions_drawn.md).
        corner: enable_pulse_excursion 50.0 mV worst (ff_hot, 20 us; run 4), met at
        every corner and crossing; enable_pulse_recovery met at every corner and pulse but one,
        13.99 us after a 20 us pulse at ss_cold (run 4), and at the crossings 10.38 us (ss, 105 C)
-       and 16.83 us (ss, -40 C, RC low) after 20 us. On signoff/pending after nineteen recorded
+       and 16.83 us (ss, -40 C, RC low) after 20 us. On signoff/pending after twenty recorded
        attempts.
    * - T4
      - The up side of the slew boost never opened at zero load: the fixed leak MSB5 (11 to 25

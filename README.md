@@ -115,7 +115,7 @@ signoff/pending lists what is unmet, with its best figure and the attempts recor
 
 After a 20 us EN-low pulse at ss_cold the boosted tail brings the pass gate below its rest,
 VOUT overshoots and the ea integrates the overshoot, so VOUT sags once more before it settles
-(doc/notes/transitions_drawn.md, nineteen recorded attempts). The supply fall misses already
+(doc/notes/transitions_drawn.md, twenty recorded attempts). The supply fall misses already
 with the ea as a schematic and 25 fF on each small node. The release overshoot needs more
 follower current than the 12 uA stretch figure leaves (doc/notes/fast_transients.md). Magic's
 sky130A tech file adds the metal4-over-metal3 coupling inside every MIM; `make mim-drawn` reruns

@@ -78,6 +78,7 @@ with no input error to bring it back.
 | 17 | As 16 with MH4 at L=8, the boost twice as long | 9.61 tt, 13.47 ss_cold | 49.3 (ff_hot, 20 us) |
 | 18 | As 16 with the tail boost at 0.5 uA (MT2 W=4) | 5.98 tt, 19.28 ss_cold | 44.0 (ss_cold, 20 us) |
 | 19 | As 16 with the up boost held until hb has ramped down | 9.61 tt, 13.53 ss_cold | 47.3 (ff_hot, 20 us) |
+| 20 | As 16 with xb free in the window and an inverter on xb that opens the tail boost's path | 9.60 tt, 13.56 ss_cold | 47.1 (ff_hot, 20 us): xb is a diode node and stays below the inverter's threshold |
 
 Attempts 8 and 9 show that a clamp on GATE's upward excursion would need its replica at VOUT's
 drain voltage to track the pass array. The one case left is the return after a 20 us pulse at
