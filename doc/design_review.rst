@@ -412,8 +412,8 @@ and sac and follower extracted (doc/notes/transitions_drawn.md).
        open and that starts to ramp down only when wn rises, which is when w falls. The holds
        release about 2 us after the drains stop, whatever the devices' thresholds.
      - Own row wake_zero_load, every corner: 1.43, 3.14 and 0.64 us (tt, ss_cold, ff_hot;
-       run 4), against 11.67 us at ss_cold before; scratch at ss_cold: hd crosses 0.5 V 2.0 us
-       after w falls, pv 11 mV below its rest. Five crossings (``make crossings``): 0.83 to
+       run 4), against 11.67 us at ss_cold before; scratch trace at ss_cold: hd crosses 0.5 V
+       1.9 us after w falls, pv 14 mV below its rest. Five crossings (``make crossings``): 0.83 to
        2.04 us at zero load and 1 mA. Met.
    * - T2
      - The drawn ea ran every net to spines at its left edge: 2.24 pF of wiring, 52 to 119 fF on

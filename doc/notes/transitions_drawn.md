@@ -20,9 +20,11 @@ as drawn. The EN-low pulses are the en_toggle bench at zero load with `--at tlow
 | Up-side leak (MSB5) | about 10 to 25 nA on vbn, against a copy of M1's current of 3 to 15 nA | removed | MSB2 already sinks 1.5/8 of M2's current against MSB1's 1/8 of M1's, so once the excess has gone xb is pulled down by a current that scales with the tail. The fixed leak held xb shut at zero load (ratio 9.5 at tt, never at ss_cold). |
 | Down-side leak (MSA7) | W=0.42 L=8 on vbn | the same device on n3 | It now sinks about a tenth of M2's current. The down boost opens at a ratio near 2.4 at every corner instead of 2.25 to 2.64 as the fixed leak moved it with the tail. |
 
-The window's drains (MW3, MW4, MW6, MW8) and its timer are unchanged. At ss_cold, zero load, w
-falls 6.3 us after EN and hd crosses 0.5 V 2.0 us later, when pv is 11 mV below its rest of
-0.976 V (120 mV below before). VOUT stays between 1.200 and 1.212 V through the window's end.
+The window's drains (MW3, MW4, MW6, MW8) and its timer are unchanged. A trace of the cold
+wake-up at ss_cold, zero load (the scratch netlist of this design, one `signoff sim` of a copy of
+the en_toggle deck that saves the ea's nodes) shows w falling 6.4 us after EN and hd crossing
+0.5 V 1.9 us later, when pv is 14 mV below its rest of 0.976 V (120 mV below before). VOUT stays
+between 1.197 and 1.201 V from 5 us after EN through the window's end.
 
 ## Rows at the three corners
 
