@@ -77,7 +77,6 @@ crossings: venv netlist layout
 # Transition benches with five mismatch samples at ss_cold and ff_hot, outside CI
 # (results in doc/notes/transitions_drawn.md)
 mismatch: venv netlist layout
-	mkdir -p build/signoff
 	scripts/mismatch.sh
 
 # Step soon after EN with the ea's capacitors at their drawn values, outside CI

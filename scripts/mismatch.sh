@@ -4,6 +4,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
+mkdir -p build/signoff
 echo "mismatch: step_wake, en_toggle and line_fall, 5 samples, ss_cold and ff_hot"
 signoff sim signoff/crossings/mismatch.toml step_wake en_toggle line_fall --corner ss_cold,ff_hot \
     --out build/signoff/mismatch > build/signoff/mismatch.log 2>&1
