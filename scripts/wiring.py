@@ -1,25 +1,16 @@
 """Wiring capacitance per node of an extracted cell"""
 
 import argparse
-import re
 import sys
 from collections import defaultdict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from guest_rail.measure import MeasureError, spice_number  # noqa: E402
 
 SMALL_NODES = ["tw", "w", "wn", "bx", "bu", "pu", "na", "ya", "za", "xb", "pg", "pv", "hd", "hb", "sl", "slb", "tb", "pw", "pw2"]
 BUDGET_FF = 25.0
 TOTAL_BUDGET_FF = 1000.0
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
-
-
-def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise ValueError(f"cannot read the value {text!r}")
-    number = float(match.group(1))
-    suffix = match.group(2).lower()
-    if suffix.startswith("meg"):
-        return number * 1e6
-    return number * UNITS.get(suffix[:1], 1.0)
 
 
 def read(path):
@@ -39,7 +30,7 @@ def read(path):
         words = card.split()
         name = words[0].lower()
         if name.startswith("c") and len(words) >= 4:
-            wires.append((words[1], words[2], value(words[3])))
+            wires.append((words[1], words[2], spice_number(words[3])))
         elif name.startswith("x") and any("cap_mim" in word for word in words):
             plates.add(frozenset(words[1:3]))
     return wires, plates
@@ -52,7 +43,7 @@ def main():
 
     try:
         wires, plates = read(args.netlist)
-    except (OSError, ValueError) as error:
+    except (OSError, MeasureError) as error:
         sys.exit(f"wiring: {error}")
     if not wires:
         sys.exit(f"wiring: no capacitors in {args.netlist}")
