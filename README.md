@@ -109,6 +109,7 @@ signoff/pending lists what is unmet, with its best figure and the attempts recor
 |---|---|---|
 | enable_pulse_recovery | 13.99 us (ss_cold, 20 us pulse); every other pulse and corner met, 9.91 us worst | at most 10 us |
 | supply_fall_excursion | 84.0 mV (ss_cold); 84.0 mV also with the ea as a schematic and 25 fF on each small node | at most 60 mV |
+| ea wiring budget | 1104 fF in all, eight small nodes over 25 fF (58.0 fF worst, bx; `make layout`) | 1.0 pF, 25 fF a node |
 | release_overshoot (stretch) | 131.6 mV (ff_hot) | 120 mV |
 | model_pm_aim (own aim of 2 deg) | 2.08 deg (ff_hot) | 5 deg row met |
 | MIM coupling in Magic's extraction ('tool:' row) | 593 fF on the ea's plate pairs | |
