@@ -2,16 +2,20 @@ Guest-rail enable toggled low and high again
 .include ../spice/guest_rail.spice
 .param iload=1m
 .param tlow=5u
+.param refsel=0
 
 * Supply, reference and enable: EN rises at 5 us, falls at 60 us and rises again after tlow
 Vsup vsup 0 {vdd}
 Rsup vsup vin 0.5
 Vref vref_src 0 0.9
-Rref vref_src vref 10k
+Rref vref_src vref {10k + refsel*1e12}
 Ven en_src 0 pwl(0 0 5u 0 5.01u {vdd} 60u {vdd} 60.01u 0 {60e-6+tlow} 0 {60.01e-6+tlow} {vdd})
 Ren en_src en 1k
 
-xdut vin 0 vout en vref guest_rail
+* REFSEL = refsel * VIN. With refsel=1 the on-chip reference drives VREF, which the outside
+* source then leaves open, and the trim sits at its middle code (10000).
+Erefsel refsel 0 vin 0 {refsel}
+xdut vin 0 vout en vref refsel vin 0 0 0 0 guest_rail
 
 * Load as a conductance that draws iload at 1.2 V. A current source would drive VOUT below ground
 * once EN is low, and iload=0 leaves VOUT open.

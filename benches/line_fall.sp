@@ -11,7 +11,8 @@ Rref vref_src vref 10k
 Ven en_src 0 pwl(0 0 5u 0 5.01u {vdd})
 Ren en_src en 1k
 
-xdut vin 0 vout en vref guest_rail
+* REFSEL low: the reference is off and VREF comes from outside
+xdut vin 0 vout en vref 0 0 0 0 0 0 guest_rail
 Iload vout 0 {iload}
 
 .control

@@ -11,7 +11,8 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 * Probe from the amplifier input (vfb) to the divider tap (vfb_tap)
-xdut vin 0 vout en vref vfb_tap vfb aux aux fol fol guest_rail_core
+* REFSEL low: the reference is off and VREF comes from outside
+xdut vin 0 vout en vref 0 0 0 0 0 0 vfb_tap vfb aux aux fol fol guest_rail_core
 Vprobe vfb vfb_tap dc 0 ac 1
 Iinject 0 vfb dc 0 ac 0
 Iload vout 0 {iload}

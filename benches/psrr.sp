@@ -1,16 +1,20 @@
 Guest-rail supply rejection
 .include ../spice/guest_rail.spice
 .param iload=5m
+.param refsel=0
 
 * Supply with a small signal, reference and enable
 Vsup vsup 0 dc {vdd} ac 1
 Rsup vsup vin 0.5
 Vref vref_src 0 0.9
-Rref vref_src vref 10k
+Rref vref_src vref {10k + refsel*1e12}
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 
-xdut vin 0 vout en vref vfb vfb aux aux fol fol guest_rail_core
+* REFSEL = refsel * VIN. With refsel=1 the on-chip reference drives VREF, which the outside
+* source then leaves open, and the trim sits at its middle code (10000).
+Erefsel refsel 0 vin 0 {refsel}
+xdut vin 0 vout en vref refsel vin 0 0 0 0 vfb vfb aux aux fol fol guest_rail_core
 Iload vout 0 {iload}
 
 * Seed the beta multiplier away from its zero-current state

@@ -8,7 +8,8 @@ Vref vref_src 0 0.9
 Rref vref_src vref 10k
 Ren vin en 1k
 
-xdut vin 0 vout en vref guest_rail
+* REFSEL low: the reference is off and VREF comes from outside
+xdut vin 0 vout en vref 0 0 0 0 0 0 guest_rail
 
 .control
 save v(vout)

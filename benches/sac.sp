@@ -10,7 +10,8 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 * Ammeters in aux and fol
-xdut vin 0 vout en vref vfb vfb aux_sac aux_ea fol_sac fol_follower guest_rail_core
+* REFSEL low: the reference is off and VREF comes from outside
+xdut vin 0 vout en vref 0 0 0 0 0 0 vfb vfb aux_sac aux_ea fol_sac fol_follower guest_rail_core
 Vaux aux_sac aux_ea 0
 Vfol fol_sac fol_follower 0
 Iload vout 0 0

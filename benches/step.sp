@@ -12,7 +12,8 @@ Rref vref_src vref 10k
 Ven en_src 0 pwl(0 0 5u 0 5.01u {vdd})
 Ren en_src en 1k
 
-xdut vin 0 vout en vref guest_rail
+* REFSEL low: the reference is off and VREF comes from outside
+xdut vin 0 vout en vref 0 0 0 0 0 0 guest_rail
 
 * Load with 1 us edges, then a 20 uA probe 1 us after the release
 Iload vout 0 pwl(0 0 {t_step} 0 {t_step+1u} 5m {t_release} 5m {t_release+1u} 0)

@@ -11,7 +11,8 @@ Rref vref_src vref 10k
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+10n} {vdd})
 Ren en_src en 1k
 
-xdut vin 0 vout en vref guest_rail
+* REFSEL low: the reference is off and VREF comes from outside
+xdut vin 0 vout en vref 0 0 0 0 0 0 guest_rail
 
 * Load with a 1 us edge, delay after EN rises, while the wake-up may still be settling
 Iload vout 0 pwl(0 0 {t_en+delay} 0 {t_en+1u+delay} 5m)

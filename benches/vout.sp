@@ -9,7 +9,8 @@ Rref vref_src vref 10k
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 
-xdut vin 0 vout en vref vfb vfb aux aux fol fol guest_rail_core
+* REFSEL low: the reference is off and VREF comes from outside
+xdut vin 0 vout en vref 0 0 0 0 0 0 vfb vfb aux aux fol fol guest_rail_core
 Iload vout 0 0
 
 * Seed the beta multiplier away from its zero-current state

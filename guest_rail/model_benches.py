@@ -24,6 +24,9 @@ ENABLE_RESISTANCE = 1e3
 MOS_OP = ("gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb",
           "cbg", "cbd", "cbs", "cbb", "capbd", "capbs", "cgdo", "cgso", "cgbo", "w", "l", "m", "id", "vds")
 
+# Blocks of guest_rail_core outside the loop: the model takes VREF as a source
+OUTSIDE_LOOP = ("ref",)
+
 # Regulator nets joined in guest_rail; the model keeps the loop's break between vfb and vfb_tap
 JOINED = {"aux_sac": "aux", "aux_ea": "aux", "fol_sac": "fol", "fol_follower": "fol"}
 GROUND = ("vss", "0")
@@ -104,6 +107,8 @@ def regulator(cells_path):
     core = top["guest_rail_core"]
     blocks = []
     for element in core.instances:
+        if element.model in OUTSIDE_LOOP:
+            continue
         if element.model not in cells:
             raise MeasureError(f"cell {element.model} is not in {cells_path}")
         nets = [JOINED.get(net, net) for net in element.nodes]
