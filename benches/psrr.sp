@@ -17,15 +17,23 @@ Erefsel refsel 0 vin 0 {refsel}
 xdut vin 0 vout en vref refsel vin 0 0 0 0 vfb vfb aux aux fol fol guest_rail_core
 Iload vout 0 {iload}
 
-* Seed the beta multiplier away from its zero-current state
+* Seed the beta multiplier and the reference core away from their zero-current states
 .nodeset v(xdut.vbn)=0.56 v(xdut.vbp)={vdd-1.06}
+.nodeset v(xdut.xref.xsplit.qa)=0.7 v(xdut.xref.qb)=0.7 v(xdut.xref.pg)={vdd-0.65}
+.nodeset v(xdut.xref.xsplit.xcore.st)=0 v(xdut.xref.xsplit.xcore.tm)={vdd} v(xdut.xref.xsplit.xcore.tw)={vdd}
 
 .control
-save v(vout) v(vin) v(xdut.vbn)
+save v(vout) v(vin) v(xdut.vbn) v(refsel) v(xdut.xref.xsplit.qa) v(vref)
 op
 if v(xdut.vbn) < 0.2
   echo "error: psrr: the bias sits in its zero-current state"
   quit 1
+end
+if v(refsel) > 0.5
+  if v(xdut.xref.xsplit.qa) < 0.4
+    echo "error: psrr: the reference core sits in its zero-current state"
+    quit 1
+  end
 end
 ac dec 20 100 10meg
 write psrr.raw v(vout) v(vin)

@@ -401,14 +401,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 9600 -220 0 0 {name=CT model=cap_mim_m3_1 W=8 
 C {devices/lab_pin.sym} 9600 -250 0 1 {name=lCTt sig_type=std_logic lab=tm}
 C {devices/lab_pin.sym} 9600 -190 0 1 {name=lCTb sig_type=std_logic lab=VSS}
 T {8 x 8 um, 0.13 pF: tl falls 0.47 us after st (tt)} 9690 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 9600 -80 0 0 {name=MT4 W=2 L=8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9600 -80 0 0 {name=MT4 W=0.42 L=8
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 9620 -110 0 1 {name=lMT4s sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 9580 -80 0 0 {name=lMT4g sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 9620 -80 0 1 {name=lMT4b sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 9620 -50 0 1 {name=lMT4d sig_type=std_logic lab=td}
-T {as MT1} 9690 -100 0 0 0.2 0.2 {}
+T {W=0.42 L=8 lvt: a fifth of MT1, so the window outlasts a 50 us supply ramp} 9690 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 9600 60 0 0 {name=MT5 W=0.42 L=0.5
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -428,7 +428,7 @@ T {as MT3} 9690 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 9600 340 0 0 {name=CT2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 9600 310 0 1 {name=lCT2t sig_type=std_logic lab=tw}
 C {devices/lab_pin.sym} 9600 370 0 1 {name=lCT2b sig_type=std_logic lab=VSS}
-T {24 x 24 um, 1.17 pF, nine times CT: refgood rises 4.3 us after st (tt)} 9690 320 0 0 0.2 0.2 {}
+T {24 x 24 um, 1.17 pF: refgood rises about 20 us after st (tt)} 9690 320 0 0 0.2 0.2 {}
 T {window logic} 11200 -760 0 0 0.3 0.3 {}
 T {tl falls once the short timer has run, wo once the long one has} 11200 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 11200 -640 0 0 {name=ML1 W=0.42 L=2

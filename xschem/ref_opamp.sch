@@ -14,17 +14,17 @@ C {devices/ipin.sym} -400 -700 0 0 {name=p5 lab=INP}
 C {devices/ipin.sym} -400 -660 0 0 {name=p6 lab=INM}
 C {devices/opin.sym} -400 -620 0 0 {name=p7 lab=OUT}
 T {opamp} 0 -720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=M3 W=4 L=8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=M3 W=4 L=8
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=lM3s sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -20 -640 0 0 {name=lM3g sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 -640 0 1 {name=lM3b sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 20 -610 0 1 {name=lM3d sig_type=std_logic lab=d1}
-T {W=4 L=8: mirror load, long L for gain and for matching of the pair} 90 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M4 W=4 L=8
+T {lvt W=4 L=8: mirror load, long L for gain and matching; lvt keeps d1 above the pair's sources on a supply ramp at -40 C} 90 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=M4 W=4 L=8
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=lM4s sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=lM4g sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=lM4b sig_type=std_logic lab=VIN}

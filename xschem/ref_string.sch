@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ref_string: string with trim, filter, precharge and mode switch} -400 -1000 0 0 0.4 0.4 {}
-T {The copy of the core current from MP3 sets vs across RB and the trim segments, 0.848 V at tt with every segment shorted.} -400 -960 0 0 0.25 0.25 {}
+T {The copy of the core current from MP3 sets vs across RB and the trim segments, about 0.9 V at tt at the middle code.} -400 -960 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -860 0 1 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 -820 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -780 0 0 {name=p3 lab=REFSEL}
@@ -24,14 +24,14 @@ C {devices/iopin.sym} -400 -300 0 1 {name=p15 lab=VREF}
 T {string and trim} 0 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -640 2 0 {name=RB
 W=0.35
-L=1406
+L=1450
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -670 0 1 {name=lRBm sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 0 -610 0 1 {name=lRBp sig_type=std_logic lab=t5}
 C {devices/lab_pin.sym} 20 -640 0 1 {name=lRBb sig_type=std_logic lab=VSS}
-T {W=0.35 L=1406, 1.40 MOhm: the base of the string} 90 -660 0 0 0.2 0.2 {}
+T {W=0.35 L=1450, 1.45 MOhm: the base of the string, sized for 0.9 V at the middle code (tt)} 90 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -500 2 0 {name=R4
 W=0.35
 L=86.4
@@ -202,7 +202,7 @@ T {W=0.35 L=6000, 6.0 MOhm between vs and vf} 5290 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -500 0 0 {name=CF1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5200 -530 0 1 {name=lCF1t sig_type=std_logic lab=vf}
 C {devices/lab_pin.sym} 5200 -470 0 1 {name=lCF1b sig_type=std_logic lab=VSS}
-T {five 32 x 32 um MIMs of 2.07 pF, 10.3 pF in all: a corner near 2.6 kHz with RF} 5290 -520 0 0 0.2 0.2 {}
+T {five 32 x 32 um MIMs of 2.07 pF, 10.3 pF in all: with RF and the string about 77 us, 2 kHz} 5290 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -360 0 0 {name=CF2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5200 -390 0 1 {name=lCF2t sig_type=std_logic lab=vf}
 C {devices/lab_pin.sym} 5200 -330 0 1 {name=lCF2b sig_type=std_logic lab=VSS}
@@ -232,14 +232,14 @@ C {devices/lab_pin.sym} 6420 -530 0 1 {name=lMI2d sig_type=std_logic lab=rsb}
 C {devices/lab_pin.sym} 6380 -500 0 0 {name=lMI2g sig_type=std_logic lab=REFSEL}
 C {devices/lab_pin.sym} 6420 -500 0 1 {name=lMI2b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 6420 -470 0 1 {name=lMI2s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6400 -360 0 0 {name=M1 W=6 L=6.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6400 -360 0 0 {name=M1 W=1 L=0.15
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 6420 -390 0 1 {name=lM1d sig_type=std_logic lab=vf}
 C {devices/lab_pin.sym} 6380 -360 0 0 {name=lM1g sig_type=std_logic lab=REFSEL}
 C {devices/lab_pin.sym} 6420 -360 0 1 {name=lM1b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 6420 -330 0 1 {name=lM1s sig_type=std_logic lab=VREF}
-T {lvt W=6 L=6.15: the path that conducts at VREF near 0.85 V, with 0.37 V of overdrive at tt} 6490 -380 0 0 0.2 0.2 {}
+T {lvt W=1 L=0.15: the half that conducts at VREF near 0.9 V; in series with RF, so its resistance does not matter} 6490 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 -220 0 0 {name=M2 W=1 L=0.15
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 7980 -640 0 0 {name=lB1g sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 8020 -640 0 1 {name=lB1b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 8020 -610 0 1 {name=lB1s sig_type=std_logic lab=bt}
 T {lvt W=20 L=2, 40 um2 a side, wired as a unity-gain follower (B2 takes bo back).} 8090 -660 0 0 0.2 0.2 {}
-T {vf ends the precharge 5.0 mV above vs (tt), and the rest decays with RF and CF (62 us)} 8090 -640 0 0 0.2 0.2 {}
+T {vf ends the precharge within a few mV of vs; the rest decays with RF, the string and CF} 8090 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 8000 -500 0 0 {name=B2 W=20 L=2
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
