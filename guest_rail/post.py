@@ -187,6 +187,30 @@ def loop():
         report("gm_db", margins["gm_db"])
 
 
+# Reference core loop gain by double injection at PG
+
+def ref_loop():
+    voltage = load("ref_loop_v.raw")
+    current = load("ref_loop_i.raw")
+    freq = measure.sweep_axis(voltage, "frequency")
+    if not np.allclose(freq, measure.sweep_axis(current, "frequency")):
+        raise MeasureError("the two injection runs have different frequency points")
+    gain = measure.loop_gain_from_probe(
+        measure.trace(voltage, "v(pg_opamp)"),
+        measure.trace(voltage, "v(pg)"),
+        measure.trace(current, "i(vprobe)"),
+    )
+    margins = measure.loop_margins(freq, gain)
+    report("pm_deg", margins["pm_deg"])
+    report("ugf_hz", margins["ugf_hz"])
+    report("dc_gain_db", margins["dc_gain_db"])
+    if margins["gm_db"] is None:
+        print(f"note: the loop phase stays above -180 deg up to {freq[-1]:.3g} Hz, so gm_db is the attenuation there")
+        report("gm_db", -20 * np.log10(abs(gain[-1])))
+    else:
+        report("gm_db", margins["gm_db"])
+
+
 # Supply rejection at 5 mA
 
 def psrr():
@@ -250,6 +274,7 @@ BENCHES = {
     "step": step,
     "step_wake": step_wake,
     "loop": loop,
+    "ref_loop": ref_loop,
     "psrr": psrr,
     "vout": vout,
     "off": off,

@@ -1,5 +1,8 @@
 """Bench figure tests on written waveforms"""
 
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +10,8 @@ import pytest
 
 from guest_rail import post
 from guest_rail.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 # Raw files and printed figures
@@ -262,6 +267,43 @@ def test_loop_swapped_sign(run):
     write_loop(run, freq, -two_pole(freq))
     with pytest.raises(MeasureError, match="not negative feedback"):
         post.loop()
+
+
+# Reference core loop: a two-pole case simulated with the probe at pg, its poles at 100 Hz and
+# 500 kHz and a DC gain of 500 after the loading of the probe
+
+def simulate(deck, folder):
+    """Run one case deck in batch mode inside folder, so its raw files land there.
+
+    Progress goes to stderr, because the figures of a post are read from stdout.
+    """
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    print(f"simulating {deck}", file=sys.stderr)
+    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def reference_two_pole(freq):
+    s = 2j * np.pi * freq
+    return 500 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 500e3)))
+
+
+def test_ref_loop_two_pole(run, capsys):
+    simulate("ref_two_pole_loop.sp", run)
+    post.ref_loop()
+    found = figures(capsys)
+
+    dense = np.logspace(2, 8, 600001)
+    gain = reference_two_pole(dense)
+    index = np.nonzero(np.diff(np.sign(np.abs(gain) - 1)))[0][0]
+    assert found["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(gain[index])), abs=0.5)
+    assert found["ugf_hz"] == pytest.approx(dense[index], rel=0.01)
+    assert found["dc_gain_db"] == pytest.approx(20 * np.log10(500), abs=0.05)
+
+    # No -180 deg crossing: the attenuation at 100 MHz stands in
+    top = -20 * np.log10(abs(reference_two_pole(np.array([100e6]))[0]))
+    assert found["gm_db"] == pytest.approx(top, abs=0.1)
 
 
 # Supply rejection of 0.01 (1 + s/10 kHz) / (1 + s/1 MHz) from the supply to VOUT
