@@ -211,6 +211,29 @@ def ref_loop():
         report("gm_db", margins["gm_db"])
 
 
+# REFSEL raised and lowered again at 5 mA
+
+def mode():
+    rise, fall = deck_time("mode", "t_on"), deck_time("mode", "t_off")
+    window = fall - rise
+    time, vout = vout_before("mode.raw", rise, "REFSEL's rise")
+    if time[-1] < fall + window * (1 - 1e-6):
+        raise MeasureError(f"the run ends {(time[-1] - fall) * 1e6:.3g} us after REFSEL's fall, short of {window * 1e6:.3g} us")
+
+    def distance(edge):
+        above = measure.overshoot(time, vout, [edge], window, before=5e-6)
+        below = measure.undershoot(time, vout, [edge], window, before=5e-6)
+        return max(above, below)
+
+    rise_distance, fall_distance = distance(rise), distance(fall)
+    report("rise_mv", rise_distance, 1e3)
+    report("fall_mv", fall_distance, 1e3)
+    report("excursion_mv", max(rise_distance, fall_distance), 1e3)
+    end = measure.window_average(time, vout, time[-1] - 5e-6, time[-1])
+    report("vout_end_v", end)
+    require_started(end, "the end of the run")
+
+
 # Supply rejection at 5 mA
 
 def psrr():
@@ -271,6 +294,7 @@ BENCHES = {
     "ramp_fast": ramp_fast,
     "line": line,
     "line_fall": line_fall,
+    "mode": mode,
     "step": step,
     "step_wake": step_wake,
     "loop": loop,

@@ -71,7 +71,7 @@ def run(tmp_path, monkeypatch):
 # Deck timing
 
 @pytest.mark.parametrize("bench, name", [
-    ("wake", "t_en"), ("line", "t_rise"), ("line", "t_fall"), ("line_fall", "t_fall"),
+    ("wake", "t_en"), ("mode", "t_on"), ("mode", "t_off"), ("line", "t_rise"), ("line", "t_fall"), ("line_fall", "t_fall"),
     ("step", "t_step"), ("step", "t_release"), ("step", "t_probe"), ("step_wake", "t_en"), ("step_wake", "delay"),
 ])
 def test_deck_times(bench, name):
@@ -181,6 +181,38 @@ def test_line_fall(run, capsys, low, high):
     assert found["low_mv"] == pytest.approx(low * 1e3, abs=0.01)
     assert found["high_mv"] == pytest.approx(high * 1e3, abs=0.01)
     assert found["excursion_mv"] == pytest.approx(80.0, abs=0.01)
+
+
+# REFSEL raised and lowered: VOUT kicks 12 mV up and 4 mV down after the rise, then 3 mV up and
+# 20 mV down after the fall, each from the level just before its edge
+
+@pytest.mark.parametrize("kick, dip", [(0.012, 0.004), (0.004, 0.012)], ids=["up_larger", "down_larger"])
+def test_mode(run, capsys, kick, dip):
+    rise, fall = post.deck_time("mode", "t_on"), post.deck_time("mode", "t_off")
+    transient(run, "mode.raw", 2 * fall - rise, 20e-9, [
+        (0, 1.195), (rise, 1.195), (rise + 0.5e-6, 1.195 + kick), (rise + 2e-6, 1.195 - dip), (rise + 10e-6, 1.196),
+        (fall, 1.196), (fall + 0.5e-6, 1.199), (fall + 2e-6, 1.176), (fall + 10e-6, 1.195)])
+    post.mode()
+    found = figures(capsys)
+    assert found["vout_before_v"] == pytest.approx(1.195, abs=1e-6)
+    assert found["rise_mv"] == pytest.approx(12.0, abs=0.01)
+    assert found["fall_mv"] == pytest.approx(20.0, abs=0.01)
+    assert found["excursion_mv"] == pytest.approx(20.0, abs=0.01)
+    assert found["vout_end_v"] == pytest.approx(1.195, abs=1e-6)
+
+
+def test_mode_short_run(run):
+    rise, fall = post.deck_time("mode", "t_on"), post.deck_time("mode", "t_off")
+    transient(run, "mode.raw", fall + 0.5 * (fall - rise), 20e-9, [(0, 1.195)])
+    with pytest.raises(MeasureError, match="short of"):
+        post.mode()
+
+
+def test_mode_not_started(run):
+    rise, fall = post.deck_time("mode", "t_on"), post.deck_time("mode", "t_off")
+    transient(run, "mode.raw", 2 * fall - rise, 20e-9, [(0, 0.02)])
+    with pytest.raises(MeasureError, match="did not start"):
+        post.mode()
 
 
 # Load step: a 30 mV kick and a 150 mV dip at the step, 100 mV above the loaded 1.19 V at the
