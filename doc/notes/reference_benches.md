@@ -1,0 +1,119 @@
+# Reference benches: findings in internal mode
+
+The on-chip reference is checked by three benches of its own and by two regulator benches that
+run it in internal mode. Each bench seeds the bias block and the reference core with .nodeset
+and fails when the core (qa below 0.4 V) or VOUT (outside 3 % of 1.2 V) shows the dead state.
+
+| Bench | Circuit | Figures | Row |
+|---|---|---|---|
+| ref_offset | ref_opamp in unity gain, INP at 0.7 V, bias block | offset_mv | none |
+| ref_start | ref_split and bias block on a 50 us ramp, offset source between QB and QB_OPAMP | vref_v, error_pct, refgood_v | reference_start |
+| ref_loop | ref_split and bias block, probe between PG and PG_OPAMP | pm_deg, gm_db, ugf_hz | reference_loop |
+| mode | guest_rail at 5 mA, REFSEL up at 60 us and down at 120 us, outside 0.9 V on VREF through 10 kOhm | rise_mv, fall_mv, excursion_mv | mode_change |
+| noise | guest_rail at 5 mA, .noise from 100 Hz to 100 kHz in internal mode, then in external mode | noise_uvrms, external_uvrms | output_noise_internal |
+
+## Results
+
+Every figure in this note comes from the schematic. The rows were run with `signoff sim
+signoff/guest_rail.toml BENCH -j 3`, at every corner and with the samples and offsets of each row.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| reference_start, error_pct at -3 / +3 sigma | at most 5 % | 4.56 / 4.61 | 4.93 / 4.22 | 2.90 / 6.33 |
+| reference_loop, least pm_deg of 10 samples | at least 45 deg | 66.5 | 58.0 | 69.9 |
+| mode_change, excursion_mv | at most 60 mV | 12.7 | 12.7 | 21.2 |
+| output_noise_internal, noise_uvrms (stretch) | at most 100 uVrms | 400.3 | 374.5 | 441.5 |
+
+In the same runs the core loop kept at least 15.9 dB of gain margin (ss_cold) with its unity-gain
+frequency between 409 and 571 kHz, and refgood ended at VIN at every corner. The noise bench
+read 50.95, 50.82 and 51.43 uVrms in external mode.
+
+## Opamp offset
+
+`signoff sim signoff/guest_rail.toml ref_offset --corner tt --samples 30` gave a mean of
+-0.27 mV and a sample standard deviation of 1.728 mV (from -4.08 to +3.97 mV). The offsets of
+reference_start are therefore -5.19 and +5.19 mV. Without mismatch the bench reads -0.10 mV at
+tt, -2.26 mV at ss_cold and +1.48 mV at ff_hot. Note that this systematic part belongs to the
+bench, whose output sits at 0.7 V, while PG sits near VIN - 0.63 V in the core.
+
+## Filter capacitor of the string wired as an off transistor
+
+**Seen.** In internal mode the output noise was 400 uVrms at tt, eight times the external-mode
+figure. The noise at VREF matched the noise at vs up to about 10 kHz, so the 6 MOhm filter did
+not filter.
+
+**Cause.** ref_string places the filter capacitor as `XCF vf VSS VSS VSS
+sky130_fd_pr__nfet_01v8_lvt w=20 l=20 m=9`. The pin order is drain, gate, source, body, so vf
+lands on the drain and the gate on VSS. The device is off and gives only its overlap capacitance.
+A scratch deck with an ideal 6 MOhm into this instance put the -3 dB point at 424 kHz, which is
+about 62 fF against the intended 21 pF (1.26 kHz).
+
+**Fix.** The gate belongs on vf: `XCF VSS vf VSS VSS ...`. Scratch copies of the tt, ss_cold and
+ff_hot run folders of the noise bench with that one line changed gave the figures below. The
+other benches of this note at tt, with the same change, are in the second table.
+
+| Scratch run with the gate on vf | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| noise_uvrms | 99.8 | 97.8 | 105.4 |
+| external_uvrms | 50.9 | 50.8 | 51.4 |
+
+| Scratch run at tt with the gate on vf | Given netlist | Gate on vf |
+|---|---|---|
+| mode rise_mv | 12.7 | 133.7 |
+| ref_start vref_v at 95 to 100 us, offset 0 | 0.9001 V | 0.643 V |
+
+The correct capacitor exposes two further problems, which the miswired one hides:
+
+- When REFSEL rises, the switch joins the filter capacitor, held at 0 V while the reference was
+  off, to VREF. The 10 kOhm outside source cannot hold VREF, which falls to 0.31 V, and VOUT
+  falls to 1.060 V. Closing the switch only after the precharge window might avoid the dip. This
+  has not been tried.
+- On the 50 us supply ramp the precharge window ends at about 35 us (VIN 1.26 V), when vf has
+  reached only 0.5 V. VREF then charges through 6 MOhm and is still 0.879 V at 600 us.
+
+Even with the capacitor wired correctly, the internal-mode noise is close to the 100 uVrms stretch
+limit and misses it at ff_hot. The per-device contributions of the same scratch run at tt put
+92 % of the output noise power in the reference at 300 Hz (mostly flicker noise), 69 % at 3 kHz
+(mostly channel noise) and 11 % at 30 kHz. The largest shares come from the core mirror (MP2,
+MP3) and the opamp's input pair and loads, because the filter corner (1.26 kHz) lies inside the
+band.
+
+## Start on a slow ramp: reference_start misses at ff_hot
+
+**Seen.** With +3 sigma of offset, VREF ends at 0.8430 V at ff_hot (6.33 %). The other five cases
+meet 5 %.
+
+**Cause.** VREF moves by about 8 mV for every millivolt of offset (0.9411 and 0.8585 V at -3 and
++3 sigma at tt), so 3 sigma alone is 4.6 %. At ff_hot the untrimmed VREF also sits 1.7 % low
+(midpoint of the two cases 0.8846 V), and the two add up.
+
+**Fix.** None here. A larger opamp input pair lowers the offset by the square root of its area.
+The trim would correct the error in production, but the row is stated at the middle code.
+
+## Start on a slow ramp: VREF close to VIN before refgood
+
+On the given netlist, VREF rises almost to the supply while VIN ramps, and refgood rises before
+VREF has settled (ref_start runs above, either offset):
+
+| Corner | refgood rises at | VIN then | VREF then | VREF peak | VREF within 1 % after |
+|---|---|---|---|---|---|
+| tt | 35.1 us | 1.26 V | 1.17 V | 1.476 V at 43.3 us | 59.3 us |
+| ss_cold | 44.2 us | 1.42 V | 1.26 V | 1.566 V at 52.2 us | 68.3 us |
+| ff_hot | 26.6 us | 1.05 V | 0.96 V | 1.312 V at 35.4 us | 57.0 us |
+
+**Cause.** Until VIN is high enough for the opamp, it pulls PG low and the mirror drives vs close
+to VIN. The precharge window opens and closes during that time, so the precharge copies the wrong
+level.
+
+**Fix.** None here. In the regulator, VOUT follows 4/3 of VREF up to VIN, so the window should
+end only once the core regulates (for example, when qa and qb agree).
+
+## Bench traps
+
+- A `.noise` run writes no data while a save list is in place. The noise bench clears it with
+  `delete all` before each .noise.
+- QB and PG are ports of ref_split. Inside guest_rail their nets are xdut.xcore.xref.qb and
+  xdut.xcore.xref.pg, and a .nodeset on xdut.xcore.xref.xsplit.pg stops ngspice with a syntax
+  error.
+- The same noise deck read 376.7 uVrms when run without the run folder's .spiceinit
+  (ngbehavior=hsa) and 400.3 uVrms with it. Copy that file along when you rerun a deck by hand.
