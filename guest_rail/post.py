@@ -187,6 +187,53 @@ def loop():
         report("gm_db", margins["gm_db"])
 
 
+# Reference core loop gain by double injection at PG
+
+def ref_loop():
+    voltage = load("ref_loop_v.raw")
+    current = load("ref_loop_i.raw")
+    freq = measure.sweep_axis(voltage, "frequency")
+    if not np.allclose(freq, measure.sweep_axis(current, "frequency")):
+        raise MeasureError("the two injection runs have different frequency points")
+    gain = measure.loop_gain_from_probe(
+        measure.trace(voltage, "v(pg_opamp)"),
+        measure.trace(voltage, "v(pg)"),
+        measure.trace(current, "i(vprobe)"),
+    )
+    margins = measure.loop_margins(freq, gain)
+    report("pm_deg", margins["pm_deg"])
+    report("ugf_hz", margins["ugf_hz"])
+    report("dc_gain_db", margins["dc_gain_db"])
+    if margins["gm_db"] is None:
+        print(f"note: the loop phase stays above -180 deg up to {freq[-1]:.3g} Hz, so gm_db is the attenuation there")
+        report("gm_db", -20 * np.log10(abs(gain[-1])))
+    else:
+        report("gm_db", margins["gm_db"])
+
+
+# REFSEL raised and lowered again at 5 mA
+
+def mode():
+    rise, fall = deck_time("mode", "t_on"), deck_time("mode", "t_off")
+    window = fall - rise
+    time, vout = vout_before("mode.raw", rise, "REFSEL's rise")
+    if time[-1] < fall + window * (1 - 1e-6):
+        raise MeasureError(f"the run ends {(time[-1] - fall) * 1e6:.3g} us after REFSEL's fall, short of {window * 1e6:.3g} us")
+
+    def distance(edge):
+        above = measure.overshoot(time, vout, [edge], window, before=5e-6)
+        below = measure.undershoot(time, vout, [edge], window, before=5e-6)
+        return max(above, below)
+
+    rise_distance, fall_distance = distance(rise), distance(fall)
+    report("rise_mv", rise_distance, 1e3)
+    report("fall_mv", fall_distance, 1e3)
+    report("excursion_mv", max(rise_distance, fall_distance), 1e3)
+    end = measure.window_average(time, vout, time[-1] - 5e-6, time[-1])
+    report("vout_end_v", end)
+    require_started(end, "the end of the run")
+
+
 # Supply rejection at 5 mA
 
 def psrr():
@@ -247,9 +294,11 @@ BENCHES = {
     "ramp_fast": ramp_fast,
     "line": line,
     "line_fall": line_fall,
+    "mode": mode,
     "step": step,
     "step_wake": step_wake,
     "loop": loop,
+    "ref_loop": ref_loop,
     "psrr": psrr,
     "vout": vout,
     "off": off,

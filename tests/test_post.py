@@ -1,5 +1,8 @@
 """Bench figure tests on written waveforms"""
 
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +10,8 @@ import pytest
 
 from guest_rail import post
 from guest_rail.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 # Raw files and printed figures
@@ -66,7 +71,7 @@ def run(tmp_path, monkeypatch):
 # Deck timing
 
 @pytest.mark.parametrize("bench, name", [
-    ("wake", "t_en"), ("line", "t_rise"), ("line", "t_fall"), ("line_fall", "t_fall"),
+    ("wake", "t_en"), ("mode", "t_on"), ("mode", "t_off"), ("line", "t_rise"), ("line", "t_fall"), ("line_fall", "t_fall"),
     ("step", "t_step"), ("step", "t_release"), ("step", "t_probe"), ("step_wake", "t_en"), ("step_wake", "delay"),
 ])
 def test_deck_times(bench, name):
@@ -178,6 +183,38 @@ def test_line_fall(run, capsys, low, high):
     assert found["excursion_mv"] == pytest.approx(80.0, abs=0.01)
 
 
+# REFSEL raised and lowered: VOUT kicks 12 mV up and 4 mV down after the rise, then 3 mV up and
+# 20 mV down after the fall, each from the level just before its edge
+
+@pytest.mark.parametrize("kick, dip", [(0.012, 0.004), (0.004, 0.012)], ids=["up_larger", "down_larger"])
+def test_mode(run, capsys, kick, dip):
+    rise, fall = post.deck_time("mode", "t_on"), post.deck_time("mode", "t_off")
+    transient(run, "mode.raw", 2 * fall - rise, 20e-9, [
+        (0, 1.195), (rise, 1.195), (rise + 0.5e-6, 1.195 + kick), (rise + 2e-6, 1.195 - dip), (rise + 10e-6, 1.196),
+        (fall, 1.196), (fall + 0.5e-6, 1.199), (fall + 2e-6, 1.176), (fall + 10e-6, 1.195)])
+    post.mode()
+    found = figures(capsys)
+    assert found["vout_before_v"] == pytest.approx(1.195, abs=1e-6)
+    assert found["rise_mv"] == pytest.approx(12.0, abs=0.01)
+    assert found["fall_mv"] == pytest.approx(20.0, abs=0.01)
+    assert found["excursion_mv"] == pytest.approx(20.0, abs=0.01)
+    assert found["vout_end_v"] == pytest.approx(1.195, abs=1e-6)
+
+
+def test_mode_short_run(run):
+    rise, fall = post.deck_time("mode", "t_on"), post.deck_time("mode", "t_off")
+    transient(run, "mode.raw", fall + 0.5 * (fall - rise), 20e-9, [(0, 1.195)])
+    with pytest.raises(MeasureError, match="short of"):
+        post.mode()
+
+
+def test_mode_not_started(run):
+    rise, fall = post.deck_time("mode", "t_on"), post.deck_time("mode", "t_off")
+    transient(run, "mode.raw", 2 * fall - rise, 20e-9, [(0, 0.02)])
+    with pytest.raises(MeasureError, match="did not start"):
+        post.mode()
+
+
 # Load step: a 30 mV kick and a 150 mV dip at the step, 100 mV above the loaded 1.19 V at the
 # release, then -10 mV and +3 mV after the probe
 
@@ -262,6 +299,43 @@ def test_loop_swapped_sign(run):
     write_loop(run, freq, -two_pole(freq))
     with pytest.raises(MeasureError, match="not negative feedback"):
         post.loop()
+
+
+# Reference core loop: a two-pole case simulated with the probe at pg, its poles at 100 Hz and
+# 500 kHz and a DC gain of 500 after the loading of the probe
+
+def simulate(deck, folder):
+    """Run one case deck in batch mode inside folder, so its raw files land there.
+
+    Progress goes to stderr, because the figures of a post are read from stdout.
+    """
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    print(f"simulating {deck}", file=sys.stderr)
+    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def reference_two_pole(freq):
+    s = 2j * np.pi * freq
+    return 500 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 500e3)))
+
+
+def test_ref_loop_two_pole(run, capsys):
+    simulate("ref_two_pole_loop.sp", run)
+    post.ref_loop()
+    found = figures(capsys)
+
+    dense = np.logspace(2, 8, 600001)
+    gain = reference_two_pole(dense)
+    index = np.nonzero(np.diff(np.sign(np.abs(gain) - 1)))[0][0]
+    assert found["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(gain[index])), abs=0.5)
+    assert found["ugf_hz"] == pytest.approx(dense[index], rel=0.01)
+    assert found["dc_gain_db"] == pytest.approx(20 * np.log10(500), abs=0.05)
+
+    # No -180 deg crossing: the attenuation at 100 MHz stands in
+    top = -20 * np.log10(abs(reference_two_pole(np.array([100e6]))[0]))
+    assert found["gm_db"] == pytest.approx(top, abs=0.1)
 
 
 # Supply rejection of 0.01 (1 + s/10 kHz) / (1 + s/1 MHz) from the supply to VOUT
