@@ -3,9 +3,9 @@
 * On-chip reference with the opamp's non-inverting input (QB) and output (PG) each split in two,
 * so that a bench can put an offset source or a loop probe between the halves. ref joins them.
 .subckt ref_split VIN VSS EN REFSEL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF refgood vbn QB QB_OPAMP PG PG_OPAMP
-xcore VIN VSS EN REFSEL vbn on PG qa QB vs pre preb bufon bufonb refgood ref_core
+xcore VIN VSS EN REFSEL vbn on PG qa QB vs pre preb bufon bufonb refgood conn ref_core
 xopamp VIN VSS on vbn QB_OPAMP qa PG_OPAMP ref_opamp
-xstring VIN VSS REFSEL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vbn vs pre preb bufon bufonb VREF ref_string
+xstring VIN VSS conn TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vbn vs pre preb bufon bufonb VREF ref_string
 .ends ref_split
 
 .subckt ref VIN VSS EN REFSEL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF refgood vbn

@@ -21,6 +21,7 @@ C {devices/opin.sym} -400 -420 0 0 {name=p12 lab=preb}
 C {devices/opin.sym} -400 -380 0 0 {name=p13 lab=bufon}
 C {devices/opin.sym} -400 -340 0 0 {name=p14 lab=bufonb}
 C {devices/opin.sym} -400 -300 0 0 {name=p15 lab=refgood}
+C {devices/opin.sym} -400 -260 0 0 {name=p16 lab=conn}
 T {enable} 0 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=N1 W=0.42 L=0.5
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -397,10 +398,10 @@ C {devices/lab_pin.sym} 9580 -360 0 0 {name=lMT3g sig_type=std_logic lab=onb}
 C {devices/lab_pin.sym} 9620 -360 0 1 {name=lMT3b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 9620 -330 0 1 {name=lMT3s sig_type=std_logic lab=VSS}
 T {W=0.42 L=0.5: clears tm while on is low} 9690 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 9600 -220 0 0 {name=CT model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 9600 -220 0 0 {name=CT model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 9600 -250 0 1 {name=lCTt sig_type=std_logic lab=tm}
 C {devices/lab_pin.sym} 9600 -190 0 1 {name=lCTb sig_type=std_logic lab=VSS}
-T {8 x 8 um, 0.13 pF: tl falls 0.47 us after st (tt)} 9690 -240 0 0 0.2 0.2 {}
+T {16 x 16 um, 0.52 pF: tl falls about 2 us after st (tt), once the buffer has charged vf} 9690 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 9600 -80 0 0 {name=MT4 W=0.42 L=8
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -476,15 +477,15 @@ C {devices/lab_pin.sym} 11220 30 0 1 {name=lMW4d sig_type=std_logic lab=refgood}
 C {devices/lab_pin.sym} 11180 60 0 0 {name=lMW4g sig_type=std_logic lab=wo}
 C {devices/lab_pin.sym} 11220 60 0 1 {name=lMW4b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 11220 90 0 1 {name=lMW4s sig_type=std_logic lab=VSS}
-T {pre = not tl and not refgood} 12800 -720 0 0 0.25 0.25 {}
+T {pre = not st and not refgood} 12800 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 12800 -640 0 0 {name=MA1 W=0.42 L=0.5
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 12820 -670 0 1 {name=lMA1s sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 12780 -640 0 0 {name=lMA1g sig_type=std_logic lab=tl}
+C {devices/lab_pin.sym} 12780 -640 0 0 {name=lMA1g sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 12820 -640 0 1 {name=lMA1b sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 12820 -610 0 1 {name=lMA1d sig_type=std_logic lab=pn}
-T {W=0.42 L=0.5: logic, NOR. The precharge runs from tl's fall until refgood, 3.8 us (tt)} 12890 -660 0 0 0.2 0.2 {}
+T {W=0.42 L=0.5: logic, NOR. The precharge runs from st's fall until refgood} 12890 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 12800 -500 0 0 {name=MA2 W=0.42 L=0.5
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -496,7 +497,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 12800 -360 0 0 {name=MA3 W=0.42 L=0.5
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 12820 -390 0 1 {name=lMA3d sig_type=std_logic lab=pre}
-C {devices/lab_pin.sym} 12780 -360 0 0 {name=lMA3g sig_type=std_logic lab=tl}
+C {devices/lab_pin.sym} 12780 -360 0 0 {name=lMA3g sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 12820 -360 0 1 {name=lMA3b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 12820 -330 0 1 {name=lMA3s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 12800 -220 0 0 {name=MA4 W=0.42 L=0.5
@@ -566,3 +567,33 @@ C {devices/lab_pin.sym} 14420 30 0 1 {name=lMU6d sig_type=std_logic lab=bufonb}
 C {devices/lab_pin.sym} 14380 60 0 0 {name=lMU6g sig_type=std_logic lab=bufon}
 C {devices/lab_pin.sym} 14420 60 0 1 {name=lMU6b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 14420 90 0 1 {name=lMU6s sig_type=std_logic lab=VSS}
+T {conn = not tl and on} 17600 -720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 17600 -640 0 0 {name=MG1 W=0.42 L=0.5
+nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 17620 -670 0 1 {name=lMG1d sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 17580 -640 0 0 {name=lMG1g sig_type=std_logic lab=tl}
+C {devices/lab_pin.sym} 17620 -640 0 1 {name=lMG1b sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 17620 -610 0 1 {name=lMG1s sig_type=std_logic lab=cn}
+T {W=0.42 L=0.5: logic, NOR. The mode switch closes once the short timer has run} 17690 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 17600 -500 0 0 {name=MG2 W=0.42 L=0.5
+nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 17620 -530 0 1 {name=lMG2d sig_type=std_logic lab=cn}
+C {devices/lab_pin.sym} 17580 -500 0 0 {name=lMG2g sig_type=std_logic lab=onb}
+C {devices/lab_pin.sym} 17620 -500 0 1 {name=lMG2b sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 17620 -470 0 1 {name=lMG2s sig_type=std_logic lab=conn}
+C {sky130_fd_pr/nfet_01v8.sym} 17600 -360 0 0 {name=MG3 W=0.42 L=0.5
+nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 17620 -390 0 1 {name=lMG3d sig_type=std_logic lab=conn}
+C {devices/lab_pin.sym} 17580 -360 0 0 {name=lMG3g sig_type=std_logic lab=tl}
+C {devices/lab_pin.sym} 17620 -360 0 1 {name=lMG3b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 17620 -330 0 1 {name=lMG3s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 17600 -220 0 0 {name=MG4 W=0.42 L=0.5
+nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 17620 -250 0 1 {name=lMG4d sig_type=std_logic lab=conn}
+C {devices/lab_pin.sym} 17580 -220 0 0 {name=lMG4g sig_type=std_logic lab=onb}
+C {devices/lab_pin.sym} 17620 -220 0 1 {name=lMG4b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 17620 -190 0 1 {name=lMG4s sig_type=std_logic lab=VSS}

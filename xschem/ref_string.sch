@@ -8,7 +8,7 @@ T {ref_string: string with trim, filter, precharge and mode switch} -400 -1000 0
 T {The copy of the core current from MP3 sets vs across RB and the trim segments, about 0.9 V at tt at the middle code.} -400 -960 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -860 0 1 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 -820 0 1 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -780 0 0 {name=p3 lab=REFSEL}
+C {devices/ipin.sym} -400 -780 0 0 {name=p3 lab=conn}
 C {devices/ipin.sym} -400 -740 0 0 {name=p4 lab=TRIM4}
 C {devices/ipin.sym} -400 -700 0 0 {name=p5 lab=TRIM3}
 C {devices/ipin.sym} -400 -660 0 0 {name=p6 lab=TRIM2}
@@ -216,27 +216,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 60 0 0 {name=CF5 model=cap_mim_m3_1 W=32 
 C {devices/lab_pin.sym} 5200 30 0 1 {name=lCF5t sig_type=std_logic lab=vf}
 C {devices/lab_pin.sym} 5200 90 0 1 {name=lCF5b sig_type=std_logic lab=VSS}
 T {mode switch} 6400 -760 0 0 0.3 0.3 {}
-T {REFSEL low opens the switch, so that VREF can be driven from outside} 6400 -720 0 0 0.25 0.25 {}
+T {closed by conn: REFSEL and EN high and the short timer run, so that vf is precharged before it meets VREF} 6400 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 -640 0 0 {name=MI1 W=0.42 L=0.5
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 -670 0 1 {name=lMI1s sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 6380 -640 0 0 {name=lMI1g sig_type=std_logic lab=REFSEL}
+C {devices/lab_pin.sym} 6380 -640 0 0 {name=lMI1g sig_type=std_logic lab=conn}
 C {devices/lab_pin.sym} 6420 -640 0 1 {name=lMI1b sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 6420 -610 0 1 {name=lMI1d sig_type=std_logic lab=rsb}
-T {W=0.42 L=0.5: inverter for rsb} 6490 -660 0 0 0.2 0.2 {}
+T {W=0.42 L=0.5: inverter for the PMOS half} 6490 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 -500 0 0 {name=MI2 W=0.42 L=0.5
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6420 -530 0 1 {name=lMI2d sig_type=std_logic lab=rsb}
-C {devices/lab_pin.sym} 6380 -500 0 0 {name=lMI2g sig_type=std_logic lab=REFSEL}
+C {devices/lab_pin.sym} 6380 -500 0 0 {name=lMI2g sig_type=std_logic lab=conn}
 C {devices/lab_pin.sym} 6420 -500 0 1 {name=lMI2b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 6420 -470 0 1 {name=lMI2s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6400 -360 0 0 {name=M1 W=1 L=0.15
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 6420 -390 0 1 {name=lM1d sig_type=std_logic lab=vf}
-C {devices/lab_pin.sym} 6380 -360 0 0 {name=lM1g sig_type=std_logic lab=REFSEL}
+C {devices/lab_pin.sym} 6380 -360 0 0 {name=lM1g sig_type=std_logic lab=conn}
 C {devices/lab_pin.sym} 6420 -360 0 1 {name=lM1b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 6420 -330 0 1 {name=lM1s sig_type=std_logic lab=VREF}
 T {lvt W=1 L=0.15: the half that conducts at VREF near 0.9 V; in series with RF, so its resistance does not matter} 6490 -380 0 0 0.2 0.2 {}
