@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(shell cut -d: -f1 xschem/cells.txt)
 
-.PHONY: all venv generate netlist layout layout-plots pytest signoff sim model plots crossings mismatch mim-drawn test table clean
+.PHONY: all venv generate netlist layout layout-plots pytest signoff sim model trim plots crossings mismatch mim-drawn test table clean
 
 all: netlist
 
@@ -58,6 +58,13 @@ sim: venv netlist layout
 model: venv netlist layout
 	signoff sim signoff/guest_rail.toml model --corner tt
 	$(PYTHON) scripts/plot_model.py
+
+# Reference trim at three corners, ten samples each, with its plots
+# The trimmed rows miss (signoff/pending), so the exit status of the run is ignored here; the plot
+# script fails when no sample left its trim.json.
+trim: venv netlist layout
+	-signoff sim signoff/guest_rail.toml trim --corner tt,ss_cold,ff_hot --samples 10 -j 3
+	$(PYTHON) scripts/plot_trim.py build/signoff/guest_rail.sim.trim
 
 # Datasheet curves: supply rejection, quiescent current against temperature, wake-up
 # The zero-load psrr point misses psrr_100k, a row stated at 5 mA, and the zero-load wake at ss_cold
