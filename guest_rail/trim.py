@@ -22,7 +22,9 @@ TEMPERATURES = (-40.0, 27.0, 105.0)
 SUPPLIES = (1.6, 1.8, 1.98)
 LOADS = (0.0, 5e-3)
 
-# Dead-state bounds: Q1's emitter below this means the core carries no current
+# Dead-state bounds: Q1's emitter below this means the core carries no current, and VOUT more
+# than 10 % from the divider's image of VREF means the regulator is not regulating (at the end
+# codes VREF itself lies up to about 10 % from 0.9 V, so VOUT is judged against VREF)
 CORE_LEAST_QA = 0.4
 VOUT_BAND = 0.10
 
@@ -167,8 +169,10 @@ def require_operating(reading, where):
     """Fail a point whose reference core or regulator sits in a dead state."""
     if reading["qa"] < CORE_LEAST_QA:
         raise MeasureError(f"{where}: qa is {reading['qa']:.3f} V, so the reference core carries no current")
-    if error_pct(reading["vout"], VOUT_NOMINAL) > 100 * VOUT_BAND:
-        raise MeasureError(f"{where}: VOUT is {reading['vout']:.3f} V, more than 10 % from {VOUT_NOMINAL} V, "
+    regulated = reading["vref"] * VOUT_NOMINAL / TARGET
+    if error_pct(reading["vout"], regulated) > 100 * VOUT_BAND:
+        raise MeasureError(f"{where}: VOUT is {reading['vout']:.3f} V, more than 10 % from {regulated:.3f} V "
+                           f"(VREF times 12/9), "
                            f"so the regulator is not at its operating point")
     if abs(reading["vref"] - reading["filter"]) > SWITCH_DROP:
         raise MeasureError(f"{where}: VREF is {(reading['vref'] - reading['filter']) * 1e6:.1f} uV from the filter "

@@ -125,10 +125,16 @@ def test_an_operating_point_passes():
     trim.require_operating(GOOD, "tt")
 
 
+def test_an_end_code_that_moves_vout_with_vref_passes():
+    # Code 31 of a sample whose string sits high: VREF 0.99 V regulates VOUT to 1.32 V
+    trim.require_operating(dict(GOOD, vref=0.9906, filter=0.9906, vout=1.3210), "tt")
+
+
 @pytest.mark.parametrize("change, message", [
     ({"qa": 0.02}, "no current"),
     ({"vout": 0.05}, "more than 10 %"),
     ({"vout": 1.35}, "more than 10 %"),
+    ({"vref": 0.80, "filter": 0.80, "vout": 1.2011}, "more than 10 %"),
     ({"filter": 0.9420}, "false operating point"),
 ])
 def test_dead_or_false_operating_points_fail(change, message):
