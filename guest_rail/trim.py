@@ -11,6 +11,11 @@ from .measure import MeasureError, report
 from .model_benches import Simulator, printed
 
 TARGET = 0.9
+# The untrimmed curve is a bow with its top near 27 C: it lies 0.49 to 0.54 % below its 27 C value
+# at -40 and at 105 C at tt, ss and ff without mismatch (trim bench, schematic). The trim therefore
+# aims VREF at 27 C a quarter of a percent above 0.9 V, so that the bow is centred on 0.9 V.
+BOW_CENTRE = 0.0025
+TRIM_AIM = TARGET * (1 + BOW_CENTRE)
 VOUT_NOMINAL = 1.2
 BITS = 5
 MIDDLE = 16
@@ -194,17 +199,18 @@ def simulate(simulator, name, temperature, points):
 # Search and hold
 
 def search(simulator):
-    """Code found at 27 C and 1.8 V, VREF at the middle code, the step and every code read."""
+    """Code that brings VREF nearest TRIM_AIM at 27 C and 1.8 V, VREF at the middle code, the step
+    and every code read."""
     first = [Point(MIDDLE), Point(0), Point(TOP)]
     mid, bottom, top = (reading["vref"] for reading in simulate(simulator, "trim_step", TRIM_TEMPERATURE, first))
-    estimate, step = code_from_step(mid, bottom, top)
+    estimate, step = code_from_step(mid, bottom, top, TRIM_AIM)
     print(f"trim: VREF {bottom:.4f}, {mid:.4f} and {top:.4f} V at codes 0, {MIDDLE} and {TOP}, "
           f"step {step * 1e3:.3f} mV, estimate {estimate}")
 
     candidates = [Point(code) for code in neighbours(estimate)]
     found = simulate(simulator, "trim_choice", TRIM_TEMPERATURE, candidates)
     vref_by_code = {point.code: reading["vref"] for point, reading in zip(candidates, found)}
-    code = best_code(vref_by_code)
+    code = best_code(vref_by_code, TRIM_AIM)
     print("trim: VREF " + ", ".join(f"{vref:.4f} V at code {c}" for c, vref in vref_by_code.items())
           + f"; code {code} kept")
     read = {0: bottom, MIDDLE: mid, TOP: top, **vref_by_code}
@@ -234,7 +240,7 @@ def run():
     started = time.time()
     simulator = Simulator(folder, header, cells_path)
     print(f"trim: corner {corner}, process {os.environ.get('SIGNOFF_PROCESS', '?')}, seed {seed or 'none'}; "
-          f"trimmed at {TRIM_TEMPERATURE:g} C and {TRIM_SUPPLY} V")
+          f"trimmed to {TRIM_AIM:.4f} V at {TRIM_TEMPERATURE:g} C and {TRIM_SUPPLY} V")
 
     # Find the code at 27 C and 1.8 V
     code, mid, step, read = search(simulator)

@@ -173,7 +173,7 @@ def test_search_keeps_the_nearest_code(bottom, capsys):
     code, mid, step, read = trim.search(simulator)
     out = capsys.readouterr().out
     print(out)
-    nearest = min(range(32), key=lambda c: abs(simulator.vref(c) - trim.TARGET))
+    nearest = min(range(32), key=lambda c: abs(simulator.vref(c) - trim.TRIM_AIM))
     assert code == nearest
     assert mid == pytest.approx(simulator.vref(16), abs=1e-12)
     assert set(read) >= {0, 16, 31, code}
