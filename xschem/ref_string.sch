@@ -24,14 +24,14 @@ C {devices/iopin.sym} -400 -300 0 1 {name=p15 lab=VREF}
 T {string and trim} 0 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -640 2 0 {name=RB
 W=0.35
-L=1450
+L=1442
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -670 0 1 {name=lRBm sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 0 -610 0 1 {name=lRBp sig_type=std_logic lab=t5}
 C {devices/lab_pin.sym} 20 -640 0 1 {name=lRBb sig_type=std_logic lab=VSS}
-T {W=0.35 L=1450, 1.45 MOhm: the base of the string, sized for 0.9 V at the middle code (tt)} 90 -660 0 0 0.2 0.2 {}
+T {W=0.35 L=1442, 1.44 MOhm: the base of the string, sized for about 0.902 V at the middle code (tt), the trim's aim at 27 C} 90 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -500 2 0 {name=R4
 W=0.35
 L=86.4
@@ -270,7 +270,7 @@ T {matched to B1} 8090 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 8000 -360 0 0 {name=B3 W=16 L=2
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 8020 -390 0 1 {name=lB3s sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 8020 -390 0 1 {name=lB3s sig_type=std_logic lab=bh}
 C {devices/lab_pin.sym} 7980 -360 0 0 {name=lB3g sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 8020 -360 0 1 {name=lB3b sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 8020 -330 0 1 {name=lB3d sig_type=std_logic lab=bd}
@@ -278,7 +278,7 @@ T {lvt W=16 L=2: mirror load} 8090 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 8000 -220 0 0 {name=B4 W=16 L=2
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 8020 -250 0 1 {name=lB4s sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 8020 -250 0 1 {name=lB4s sig_type=std_logic lab=bh}
 C {devices/lab_pin.sym} 7980 -220 0 0 {name=lB4g sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 8020 -220 0 1 {name=lB4b sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 8020 -190 0 1 {name=lB4d sig_type=std_logic lab=bo}
@@ -361,3 +361,13 @@ C {devices/lab_pin.sym} 9580 60 0 0 {name=lB10g sig_type=std_logic lab=bufonb}
 C {devices/lab_pin.sym} 9620 60 0 1 {name=lB10b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 9620 90 0 1 {name=lB10s sig_type=std_logic lab=VSS}
 T {W=0.42 L=0.5: holds bn at VSS while bufon is low, so B5 is off} 9690 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9600 200 0 0 {name=BH W=4 L=0.5
+nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9620 170 0 1 {name=lBHs sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 9580 200 0 0 {name=lBHg sig_type=std_logic lab=bufonb}
+C {devices/lab_pin.sym} 9620 200 0 1 {name=lBHb sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 9620 230 0 1 {name=lBHd sig_type=std_logic lab=bh}
+T {W=4 L=0.5, standard Vt: header of the buffer's loads, open while bufon is low.} 9690 180 0 0 0.2 0.2 {}
+T {Without it the lvt load B4 leaked 11 nA through K1 into vs at 105 C (ff), 1.7 % of the string current} 9690 200 0 0 0.2 0.2 {}
+T {W=4 for a small drop at the 9.8 uA tail; L=0.5 keeps its own leakage low} 9690 220 0 0 0.2 0.2 {}
