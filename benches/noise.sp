@@ -22,9 +22,12 @@ Iload vout 0 5m
 .nodeset v(xdut.xcore.xref.xsplit.qa)=0.7 v(xdut.xcore.xref.qb)=0.7
 .nodeset v(xdut.xcore.xref.pg)={vdd-0.65}
 .nodeset v(xdut.xcore.xref.xsplit.xcore.st)=0
-.nodeset v(xdut.xcore.xref.xsplit.xcore.tm)={vdd} v(xdut.xcore.xref.xsplit.xcore.tw)={vdd}
+.nodeset v(xdut.xcore.xref.xsplit.xcore.tm)={vdd} v(xdut.xcore.xref.xsplit.xcore.tw)={vdd} v(xdut.xcore.xref.xsplit.xcore.tq)={vdd}
 
 .control
+* Where Newton, gmin and source stepping fail, the pseudo-transient of the operating point runs
+* 1 ms, eight time constants of the reference filter; its default leaves the filter short
+optran 1 1 1 1e-06 0.001 0
 save v(vout) v(vref) v(xdut.xcore.xref.xsplit.qa)
 
 * Check the operating point in internal mode

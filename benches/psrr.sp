@@ -20,7 +20,7 @@ Iload vout 0 {iload}
 * Seed the beta multiplier and the reference core away from their zero-current states
 .nodeset v(xdut.vbn)=0.56 v(xdut.vbp)={vdd-1.06}
 .nodeset v(xdut.xref.xsplit.qa)=0.7 v(xdut.xref.qb)=0.7 v(xdut.xref.pg)={vdd-0.65}
-.nodeset v(xdut.xref.xsplit.xcore.st)=0 v(xdut.xref.xsplit.xcore.tm)={vdd} v(xdut.xref.xsplit.xcore.tw)={vdd}
+.nodeset v(xdut.xref.xsplit.xcore.st)=0 v(xdut.xref.xsplit.xcore.tm)={vdd} v(xdut.xref.xsplit.xcore.tw)={vdd} v(xdut.xref.xsplit.xcore.tq)={vdd}
 
 .control
 save v(vout) v(vin) v(xdut.vbn) v(refsel) v(xdut.xref.xsplit.qa) v(vref)

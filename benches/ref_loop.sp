@@ -21,7 +21,7 @@ Iinject 0 pg dc 0 ac 0
 * and both timers run out
 .nodeset v(vbn)=0.56 v(vbp)={vdd-1.06}
 .nodeset v(xref.qa)=0.7 v(qb)=0.7 v(pg)={vdd-0.65} v(pg_opamp)={vdd-0.65}
-.nodeset v(xref.xcore.st)=0 v(xref.xcore.tm)={vdd} v(xref.xcore.tw)={vdd}
+.nodeset v(xref.xcore.st)=0 v(xref.xcore.tm)={vdd} v(xref.xcore.tw)={vdd} v(xref.xcore.tq)={vdd}
 
 .control
 save v(pg) v(pg_opamp) i(vprobe) v(xref.qa) v(vbn)
