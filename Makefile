@@ -60,13 +60,13 @@ model: venv netlist layout
 	$(PYTHON) scripts/plot_model.py
 
 # Reference trim at three corners, ten samples each, with its plots
-# The trimmed rows miss (signoff/pending), so the exit status of the run is ignored here; the plot
-# script fails when no sample left its trim.json.
+# trimmed_reference misses in one sample (signoff/pending), so the exit status of the run is ignored
+# here; the plot script fails when no sample left its trim.json.
 trim: venv netlist layout
 	-signoff sim signoff/guest_rail.toml trim --corner tt,ss_cold,ff_hot --samples 10 -j 3
 	$(PYTHON) scripts/plot_trim.py build/signoff/guest_rail.sim.trim
 
-# Datasheet curves: supply rejection, quiescent current against temperature, wake-up
+# Datasheet curves: supply rejection, quiescent current against temperature, wake-up in both modes
 # The zero-load psrr point misses psrr_100k, a row stated at 5 mA, and the zero-load wake at ss_cold
 # misses wake_zero_load (signoff/pending), so those two exit statuses are ignored here; the plot
 # script fails when a run left no raw file.
@@ -75,6 +75,7 @@ plots: venv netlist layout
 	-signoff sim signoff/guest_rail.toml psrr --corner tt --at iload=0,1e-3 --out build/signoff/guest_rail.sim.psrr_zero
 	signoff sim signoff/guest_rail.toml iq --corner tt --at temp=-40,0,27,70,105
 	-signoff sim signoff/guest_rail.toml wake --corner tt,ss_cold,ff_hot
+	signoff sim signoff/guest_rail.toml wake --corner tt,ss_cold,ff_hot --at refsel=1 --out build/signoff/guest_rail.sim.wake_internal
 	$(PYTHON) scripts/plot_datasheet.py
 
 # Corner crossings outside CI (results in doc/crossings.md)

@@ -142,13 +142,15 @@ def plot_iq():
 
 
 # Wake-up from EN at 1 mA and at zero load, three corners
-def plot_wake():
-    found = runs("wake")
+def plot_wake(out=None, mode=(), name="wake.png", title="Wake-up from EN at 1 mA (1.2 kOhm) and at zero load (ea, sac, follower extracted)"):
+    """VOUT from EN at 1 mA and at zero load, every corner; mode adds the run's own settings (REFSEL)."""
+    found = runs("wake", out)
     figure, (enable, output) = plt.subplots(2, 1, figsize=(7, 3.6), dpi=100, sharex=True,
                                             gridspec_kw={"height_ratios": [1, 2.5]})
     for corner in CORNERS:
         colour = None
         for settings, style, label in (((), "-", "1 mA"), ((("iload", "0.0"),), "--", "0 mA")):
+            settings = tuple(sorted(settings + mode))
             run = found.get((corner, settings))
             if run is None:
                 fail(f"wake has no run at {corner} with {dict(settings) or 'the corner settings'}")
@@ -157,17 +159,17 @@ def plot_wake():
             vout = np.real(measure.trace(traces, "v(vout)"))
             line, = output.plot(time * 1e6, vout, style, linewidth=0.9, color=colour, label=f"{corner}, {label}")
             colour = line.get_color()
-            if not settings:
+            if label == "1 mA":
                 enable.plot(time * 1e6, np.real(measure.trace(traces, "v(en)")), linewidth=0.9, color=colour)
     enable.set_ylabel("EN (V)")
-    enable.set_title("Wake-up from EN at 1 mA (1.2 kOhm) and at zero load (ea, sac, follower extracted)", fontsize=9)
+    enable.set_title(title, fontsize=9)
     output.set_ylabel("VOUT (V)")
     output.set_xlabel("time (us)")
     output.set_xlim(3, 15)
     output.legend(fontsize=6, loc="lower right", ncol=3)
     for axes in (enable, output):
         axes.grid(alpha=0.3)
-    save(figure, "wake.png")
+    save(figure, name)
 
 
 if __name__ == "__main__":
@@ -176,5 +178,7 @@ if __name__ == "__main__":
         plot_psrr()
         plot_iq()
         plot_wake()
+        plot_wake("guest_rail.sim.wake_internal", (("refsel", "1.0"),), "wake_internal.png",
+                  "Wake-up in internal mode (REFSEL high, middle trim code) at 1 mA and at zero load")
     except measure.MeasureError as error:
         raise SystemExit(f"plot_datasheet: {error}") from None
