@@ -14,27 +14,44 @@ and fails when the core (qa below 0.4 V) or VOUT (outside 3 % of 1.2 V) shows th
 
 ## Results
 
-Every figure in this note comes from the schematic. The rows were run with `signoff sim
-signoff/guest_rail.toml BENCH -j 3`, at every corner and with the samples and offsets of each row.
+Every figure in this note comes from the schematic. The first table is the last design
+(doc/notes/reference_design.md), run with `signoff sim signoff/guest_rail.toml BENCH -j 3` at every
+corner and with the samples and offsets of each row.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| reference_start, error_pct at -3 / +3 sigma | at most 5 % | 4.56 / 4.61 | 4.93 / 4.22 | 2.90 / 6.33 |
+| reference_start, error_pct at -3 / +3 sigma (2.80 mV) | at most 5 % | 2.99 / 2.12 | 2.15 / 2.93 | 2.49 / 2.61 |
+| reference_loop, least pm_deg of 10 samples | at least 45 deg | 61.6 | 58.1 | 64.7 |
+| mode_change, excursion_mv | at most 60 mV | 2.6 | 1.2 | 3.5 |
+| output_noise_internal, noise_uvrms (stretch) | at most 100 uVrms | 113.0 | 106.5 | 127.7 |
+
+In the same reference_loop runs the gain margin was at least 13.8 dB (ss_cold) and the
+unity-gain frequency 150 to 220 kHz. The noise bench read 50.8 to 51.4 uVrms in external mode.
+
+The first cut of the reference, before the changes of doc/notes/reference_design.md, read:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| reference_start, error_pct at -3 / +3 sigma (5.19 mV) | at most 5 % | 4.56 / 4.61 | 4.93 / 4.22 | 2.90 / 6.33 |
 | reference_loop, least pm_deg of 10 samples | at least 45 deg | 66.5 | 58.0 | 69.9 |
 | mode_change, excursion_mv | at most 60 mV | 12.7 | 12.7 | 21.2 |
 | output_noise_internal, noise_uvrms (stretch) | at most 100 uVrms | 400.3 | 374.5 | 441.5 |
 
-In the same runs the core loop kept at least 15.9 dB of gain margin (ss_cold) with its unity-gain
+In those runs of the first cut the core loop kept at least 15.9 dB of gain margin (ss_cold) with its unity-gain
 frequency between 409 and 571 kHz, and refgood ended at VIN at every corner. The noise bench
 read 50.95, 50.82 and 51.43 uVrms in external mode.
 
 ## Opamp offset
 
-`signoff sim signoff/guest_rail.toml ref_offset --corner tt --samples 30` gave a mean of
--0.27 mV and a sample standard deviation of 1.728 mV (from -4.08 to +3.97 mV). The offsets of
-reference_start are therefore -5.19 and +5.19 mV. Without mismatch the bench reads -0.10 mV at
-tt, -2.26 mV at ss_cold and +1.48 mV at ff_hot. Note that this systematic part belongs to the
-bench, whose output sits at 0.7 V, while PG sits near VIN - 0.63 V in the core.
+On the last design (pair W=12 L=12, loads W=2 L=20), `signoff sim signoff/guest_rail.toml
+ref_offset --corner tt --samples 30` gave a sample standard deviation of 0.934 mV (from -0.82 to
++3.58 mV), so the offsets of reference_start are -2.80 and +2.80 mV. On the first cut (pair W=6
+L=6, loads W=4 L=8) the same run gave a mean of -0.27 mV and a standard deviation of 1.728 mV
+(from -4.08 to +3.97 mV), and the row ran at -5.19 and +5.19 mV. Without mismatch the first cut
+read -0.10 mV at tt, -2.26 mV at ss_cold and +1.48 mV at ff_hot, and 3.55, 1.20 and 5.49 mV once
+its W=4 L=8 loads were lvt. This systematic part belongs to the bench, whose
+output sits at 0.7 V, while PG sits at the VSG of a mirror unit below VIN in the core; the
+reference's own benches carry the systematic offset of the core as it is.
 
 ## Filter capacitor of the string wired as an off transistor
 
@@ -66,10 +83,11 @@ The correct capacitor exposes two further problems, which the miswired one hides
 
 - When REFSEL rises, the switch joins the filter capacitor, held at 0 V while the reference was
   off, to VREF. The 10 kOhm outside source cannot hold VREF, which falls to 0.31 V, and VOUT
-  falls to 1.060 V. Closing the switch only after the precharge window might avoid the dip. This
-  has not been tried.
+  falls to 1.060 V. Closing the switch only after the precharge has started removed the dip
+  (doc/notes/reference_design.md, mode_change 2.6 mV at tt on the last design).
 - On the 50 us supply ramp the precharge window ends at about 35 us (VIN 1.26 V), when vf has
-  reached only 0.5 V. VREF then charges through 6 MOhm and is still 0.879 V at 600 us.
+  reached only 0.5 V. VREF then charges through 6 MOhm and is still 0.879 V at 600 us. A long
+  window timer mended it (doc/notes/reference_design.md).
 
 Even with the capacitor wired correctly, the internal-mode noise is close to the 100 uVrms stretch
 limit and misses it at ff_hot. The per-device contributions of the same scratch run at tt put
@@ -87,8 +105,8 @@ meet 5 %.
 +3 sigma at tt), so 3 sigma alone is 4.6 %. At ff_hot the untrimmed VREF also sits 1.7 % low
 (midpoint of the two cases 0.8846 V), and the two add up.
 
-**Fix.** None here. A larger opamp input pair lowers the offset by the square root of its area.
-The trim would correct the error in production, but the row is stated at the middle code.
+**Fix.** In this run, none. The pair grew to W=12 L=12 later, the offset sigma fell to 0.934 mV,
+and the row is met at 2.99 % worst (doc/notes/reference_design.md).
 
 ## Start on a slow ramp: VREF close to VIN before refgood
 
@@ -105,8 +123,9 @@ VREF has settled (ref_start runs above, either offset):
 to VIN. The precharge window opens and closes during that time, so the precharge copies the wrong
 level.
 
-**Fix.** None here. In the regulator, VOUT follows 4/3 of VREF up to VIN, so the window should
-end only once the core regulates (for example, when qa and qb agree).
+**Fix.** In this run, none. The long window timer and, later, the precharge delay timer of
+doc/notes/reference_design.md followed; supply_start_internal reads 0.02, 0.93 and 0.49 % on the
+last design. A trace of VREF on the ramp of the last design was not taken.
 
 ## Bench traps
 
