@@ -267,15 +267,15 @@ C {devices/lab_pin.sym} 7980 -500 0 0 {name=lB2g sig_type=std_logic lab=bo}
 C {devices/lab_pin.sym} 8020 -500 0 1 {name=lB2b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 8020 -470 0 1 {name=lB2s sig_type=std_logic lab=bt}
 T {matched to B1} 8090 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 8000 -360 0 0 {name=B3 W=16 L=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 8000 -360 0 0 {name=B3 W=16 L=8
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 8020 -390 0 1 {name=lB3s sig_type=std_logic lab=bh}
 C {devices/lab_pin.sym} 7980 -360 0 0 {name=lB3g sig_type=std_logic lab=bd}
 C {devices/lab_pin.sym} 8020 -360 0 1 {name=lB3b sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 8020 -330 0 1 {name=lB3d sig_type=std_logic lab=bd}
-T {lvt W=16 L=2: mirror load} 8090 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 8000 -220 0 0 {name=B4 W=16 L=2
+T {lvt W=16 L=8: mirror load. L=8 keeps the follower offset low with B4 at up to 0.5 V more drain voltage than B3: VREF 0.6, -2.5 and 2.8 mV from vs at the end of the window (tt, ss_cold, ff_hot) against 3.0, -1.5 and 6.7 mV with L=2} 8090 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 8000 -220 0 0 {name=B4 W=16 L=8
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 8020 -250 0 1 {name=lB4s sig_type=std_logic lab=bh}
