@@ -23,13 +23,17 @@ whole run, fed by the blocks' own benches at each corner.
 | VSS | ground |
 | VOUT | regulated 1.2 V output, 0 to 5 mA; 200 pF inside, no outside capacitor needed |
 | EN | enable, CMOS level referred to VIN; low puts every block at zero current and holds the pass gate at VIN |
-| VREF | 0.9 V reference from outside; drives MOS gates only |
+| VREF | external mode (REFSEL low): 0.9 V reference from outside, driving MOS gates only. Internal mode (REFSEL high): carries the on-chip reference through the mode switch; an outside source left on it must be 10 kOhm or more (mode bench) |
+| REFSEL | mode select, CMOS level referred to VIN; high selects the on-chip reference, low puts it at zero current and opens its switch. May change while EN is high |
+| TRIM[4:0] | static trim code of the on-chip reference, CMOS level referred to VIN; 10000 (16) is the middle code, each step about 3.2 mV (0.36 %) on VREF, codes 0 to 31 span about 0.85 to 0.95 V |
 
 ## Conditions
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss devices, resistors and capacitors high, 1.6 V, -40 C),
 ff_hot (ff devices, resistors and capacitors low, 1.98 V, 105 C). VREF = 0.9 V through 10 kOhm,
-VIN through 0.5 Ohm.
+VIN through 0.5 Ohm. Unless a row says internal mode, REFSEL is low (external mode), as for every
+row of the specification. Internal mode is REFSEL high with TRIM at the middle code, 10000,
+unless the row is trimmed.
 
 ## Electrical characteristics
 
@@ -70,6 +74,72 @@ All rows are from the same whole run, with the extracted core.
 
 The sac moves its tail into the ea near 200 uA of load, not near 100 uA. Moving it to 92 uA cost
 20 deg of phase margin at ff_hot (doc/notes/sac_threshold.md).
+
+## On-chip reference
+
+A current-mode bandgap (Banba): two branches of sky130_fd_pr__pnp_05v5_W0p68L0p68 (one unit at qa,
+eight at qe behind R1) each carry VBE / R2 plus VT ln 8 / R1, about 0.59 uA at tt and 27 C, held
+equal by a five-transistor opamp (lvt pair W=12 L=12) that drives the gates of three lvt mirror
+units (W=5 L=20). The third unit feeds a res_high_po string of 1.44 MOhm plus five binary trim
+segments at its grounded end, shorted by NMOS switches that TRIM[4:0] drive through inverters. The
+string's top, vs, reaches VREF through a 6 MOhm res_high_po and 10.3 pF of MIM (about 2 kHz with
+the string) and a mode switch. A start-up presets the mirror gates from replica diodes fed by an
+injector and releases them only once Q1's emitter is above a replica PNP at 20 nA; three timers
+fed by copies of the core current then open the precharge of the filter from a unity-gain buffer
+(after the core has left its preset), close the mode switch (when REFSEL has just risen) and end
+the precharge window. REFSEL low puts the reference at zero current and opens the mode switch;
+an EN-low pulse leaves the switch closed, so the filter keeps VREF. Design failures and every
+attempt: doc/notes/reference_design.md; bench findings: doc/notes/reference_benches.md.
+
+All figures in this section are from the schematic reference with ea, sac and follower extracted
+(*sim*: `signoff sim signoff/guest_rail.toml BENCH` at tt, ss_cold and ff_hot, named in the
+Source column), not from a whole `signoff run`.
+
+| Parameter | Condition | tt | Worst over corners | Limit | Source |
+|---|---|---|---|---|---|
+| Quiescent current, internal mode | zero load, tt | 14.39 uA | | at most 16 uA (project's row) | sim, iq at refsel=1 |
+| Quiescent current, external mode | zero load, tt, the reference off | 11.98 uA | | at most 12 uA (stretch) | sim, iq |
+| Trimmed VREF error | trimmed once at 27 C and 1.8 V, then -40, 27, 105 C, 1.60, 1.80, 1.98 V, 0 and 5 mA, 10 mismatch samples | 0.88 % | 1.04 % (ss_cold, sample 10) | at most 1 % (aim 0.5 %) (project's row), missed in 1 of 30 | sim, trim |
+| Trimmed VOUT error | the same points and trim | 1.61 % | 1.86 % (ss_cold, sample 10) | at most 2 % (aim 1 %) (project's row) | sim, trim |
+| Untrimmed VREF spread | middle code, 27 C, 1.8 V, 10 samples | 0.20 to 3.23 % | 3.37 % (ss_cold) | reported | sim, trim |
+| Trimmed VREF error, nominal devices | as above without mismatch | 0.39 % | 0.51 % (ss_cold, ff_hot) | | sim, trim, --samples 0 |
+| Temperature coefficient, box method | (max - min) / (0.9 V x 145 C) of VREF at -40, 27 and 105 C, 1.8 V, nominal devices | 36.2 ppm/C | 38.2 ppm/C (ss_cold) | reported | sim, trim, --samples 0 |
+| Temperature coefficient, box method | the same, 10 mismatch samples | 38.0 to 65.8 ppm/C | 70.5 ppm/C (ss_cold) | reported | sim, trim |
+| Trim step | mean of codes 0 to 31, 10 samples | 3.09 to 3.25 mV | 3.08 to 3.26 mV | 0.4 % a step or finer | sim, trim |
+| Wake-up, internal mode | EN rising, 1 mA | 5.74 us | 8.89 us (ss_cold) | at most 10 us (project's row) | sim, wake at refsel=1 |
+| Wake-up, internal mode, zero load | EN rising | 5.74 us | 9.17 us (ss_cold) | at most 10 us | sim, wake at refsel=1 |
+| Wake-up overshoot, internal mode | 1 mA / zero load | 3.1 / 6.1 mV | 22.2 / 24.3 mV (ss_cold) | none | sim, wake at refsel=1 |
+| Return after EN low, internal mode | zero load, 1 us EN-low pulse | 4.85 us | 7.07 us (ss_cold) | at most 10 us (project's row) | sim, en_toggle at refsel=1 |
+| Start-up with VIN, internal mode | 50 us ramp, EN and REFSEL tied to VIN, 1.2 kOhm, middle code | 0.02 % | 0.93 % (ss_cold) | at most 5 % (project's row) | sim, ramp at refsel=1 |
+| Reference start | the reference alone on the same ramp, opamp offset forced to -3 and +3 sigma (2.80 mV) | 2.99 % (-3 sigma) | 2.99 % (tt) | at most 5 % (project's row) | sim, ref_start |
+| Reference loop phase margin | core opamp loop broken at the mirror gates, 10 samples | 61.6 deg | 58.1 deg (ss_cold) | at least 45 deg (project's row) | sim, ref_loop |
+| Mode change | VOUT excursion at 5 mA when REFSEL rises and falls, outside 0.9 V through 10 kOhm | 2.6 mV | 3.5 mV (ff_hot) | at most 60 mV (project's row) | sim, mode |
+| Supply rejection, internal mode | 100 kHz, 5 mA | 27.0 dB | 22.0 dB (ss_cold) | at least 20 dB (project's row) | sim, psrr at refsel=1 |
+| Output noise, internal mode | 100 Hz to 100 kHz, 5 mA, transistor .noise | 113.0 uVrms | 127.7 uVrms (ff_hot) | stretch 100 uVrms, missed | sim, noise |
+| Opamp offset | unity gain, 30 samples, tt | sigma 0.934 mV | | reported | sim, ref_offset |
+
+The trim aims VREF at 0.9022 V at 27 C and 1.8 V (the code nearest to it), 0.25 % above 0.9 V,
+because the untrimmed curve bows down by about 0.5 % from 27 C to both -40 and 105 C; the aim
+centres the bow on 0.9 V. The trim bench (guest_rail/trim.py) reads VREF at codes 0, 16 and 31,
+estimates the code from the mean step, reads the code and its two neighbours, keeps the nearest,
+and holds it at the 18 points of the table; it prints the codes it chose. Nominal devices chose
+codes 16, 15 and 16 (tt, ss_cold, ff_hot).
+
+![Trimmed VREF against temperature](plots/vref_temperature.png)
+
+VREF at 1.8 V and zero load after the trim, 10 mismatch samples at each corner (`make trim`,
+schematic reference; `signoff sim signoff/guest_rail.toml trim --samples 10` at tt, ss_cold and
+ff_hot). Dashed: 1 %.
+
+![Trim codes](plots/trim_codes.png)
+
+Codes the trim chose in the same run: 11 to 26 over the 30 samples.
+
+![Wake-up in internal mode](plots/wake_internal.png)
+
+EN and VOUT during wake-up in internal mode, 1 mA (solid) and zero load (dashed), middle trim code
+(`make plots`, bench wake at refsel=1, schematic reference, extracted core). VOUT starts to rise
+once the core has left its preset and the precharge has begun, 3.8 to 8 us after EN.
 
 ## Model
 
@@ -461,6 +531,11 @@ Magic's box of the follower includes its pwell, which has no mask layer, so it i
 than the GDS box (3762.4 um2) in the follower's own sign-off run.
 
 ## Open items
+
+The on-chip reference misses trimmed_reference in one of 30 mismatch samples (1.04 % at
+ss_cold, sample 10, against 1 %) after four recorded attempts, and its stretch aims (0.5 % on
+VREF, 1 % on VOUT) and the 100 uVrms stretch noise figure in internal mode (doc/notes/
+reference_design.md). The brown-out flag is not built yet.
 
 Two rows of the project's own on sleep-to-load transitions miss on the extracted core and stand
 in signoff/pending. The return after a 20 us EN-low pulse at zero load takes 13.99 us at ss_cold

@@ -171,3 +171,15 @@ design were not run. It stays on signoff/pending as a stretch miss.
 On the last design the noise bench stopped at ss_cold: Newton, gmin and source stepping failed and
 ngspice's default pseudo-transient left the filter at 0.54 V. The bench now runs its operating
 point with a 1 ms pseudo-transient, as the trim bench does.
+
+## The precharge buffer's offset at the end of the window
+
+**Seen.** At ff_hot the window ended with VREF 6.69 mV (0.74 %) above vs, against the 0.5 % the
+plan asks; 3.02 mV at tt and -1.48 mV at ss_cold (scratch traces of the wake bench at 1 mA with
+VREF and vs saved, the design with the precharge delay timer).
+
+**Cause.** The buffer is a five-transistor follower whose output load B4 sits at VIN - 0.9 V while
+its diode B3 sits at its own VSG, up to 0.5 V less at 1.98 V, and at L=2 the difference in drain
+voltage shows as offset.
+
+**Fix.** B3 and B4 at L=8: 0.61, -2.47 and 2.75 mV (tt, ss_cold, ff_hot) in the same traces.
