@@ -5,26 +5,32 @@ Guest-rail is a capless low-dropout regulator for the power domain of a sleeping
 The regulator uses load-sensing self-compensation. One unit of the 101-unit PMOS pass array is a 1:100 sense device. Its current, turned into a voltage on a res_high_po resistor, is compared with a quarter of VOUT by the sensing-and-control pair (sac). At light load the sac moves its 1 uA tail out of the error amplifier's auxiliary tail and into an output follower, so the unity-gain frequency falls away from the output pole while the follower holds the output pole up. The hand-over is half done near 194 uA at tt (sac bench, extracted ea, sac and follower), not near the 100 uA that the specification names, because a lower threshold cost up to 20 deg of phase margin (doc/notes/sac_threshold.md).
 
 ```
-          EN          VREF                              VIN
-           |            |                                |
-       +---v---+   +----v----------+   GATE   +----------v-----+  VOUT
-VIN -->| bias  |-->| ea            |--------->| pass_array     |---+-----> load
-       +---+---+   | Cc GATE-VOUT  |          | 100 + 1 sense  |   |
-           |       +--^--------^---+          +-------+--------+   +-----> cout_bank (200 pF)
-           |          |VFB     |aux                   |SENSE       |
-           |          |        |              +-------v--------+   |
-           |          |        +--------------| sac            |   |
-           |          |          VTH -------->|                |   |
-           |          |          |            +-------+--------+   |
-           |          |          |                    |fol         |
-           |          |          |            +-------v--------+   |
-           |          |          |            | follower       |<--+
-           |          |          |            +----------------+   |
-           |          |          |            +----------------+   |
-           |          +----------+------------| fb_divider     |<--+
-           |                                  +----------------+
-           +--> vbn, vbp and enb to ea, sac and follower (EN goes to every block)
+                 REFSEL, TRIM[4:0]
+                        |
+          EN      +-----v---------+      VREF pin (outside 0.9 V in external mode)
+           |      | ref (bandgap, |          |
+           |      | trim, filter) |--switch--+
+           |      +-----^---------+          |              VIN
+           |            | vbn                |               |
+       +---v---+        |          +---------v-----+   GATE   +---v------------+  VOUT
+VIN -->| bias  |--------+--------->| ea            |--------->| pass_array     |---+-----> load
+       +---+---+                   | Cc GATE-VOUT  |          | 100 + 1 sense  |   |
+           |                       +--^--------^---+          +-------+--------+   +-----> cout_bank (200 pF)
+           |                          |VFB     |aux                   |SENSE       |
+           |                          |        |              +-------v--------+   |
+           |                          |        +--------------| sac            |   |
+           |                          |          VTH -------->|                |   |
+           |                          |          |            +-------+--------+   |
+           |                          |          |                    |fol         |
+           |                          |          |            +-------v--------+   |
+           |                          |          |            | follower       |<--+
+           |                          |          |            +----------------+   |
+           |                          |          |            +----------------+   |
+           |                          +----------+------------| fb_divider     |<--+
+           |                                                  +----------------+
+           +--> vbn, vbp and enb to ref, ea, sac and follower (EN goes to every block)
 ```
+An on-chip reference (ref, three schematic leaves: ref_opamp, ref_core, ref_string) gives VREF when REFSEL is high: a current-mode bandgap with two PNP branches, a five-transistor opamp and a three-unit mirror whose third unit feeds a res_high_po string with five binary trim segments, which TRIM[4:0] switch through inverters, then a 6 MOhm, 10.3 pF filter and a mode switch onto the VREF net. A start-up releases the core only once a PNP conducts, and timers open a precharge of the filter from a unity-gain buffer. With REFSEL low the reference draws no current and its switch is open, so VREF comes from outside and every row of the specification runs as before (external mode). The reference is simulated from its schematic; it is not drawn yet. Its design failures and attempts are in doc/notes/reference_design.md.
 
 Inside the ea, a droop boost answers a fast fall of VOUT before the sac can move: a capacitor (C3) couples VOUT into the gate of a weak-inversion PMOS mirror biased from VIN, whose current grows e-fold for every 35 mV of droop, and a dead zone keeps its output off at rest, so the loop and the zero-load current do not see it (doc/notes/undershoot.md). A replica of its detector cancels supply steps, and a rise path and a cascode node coupled to VIN move the pass gate with fast supply steps (doc/notes/fast_transients.md). For the domain's sleep-to-load sequence, a wake-up window resets the droop boost for 4 to 6 us after each rising EN; its holds release only after its drains have stopped, and a second timer keeps about 1 uA more in the input pair's tail for some 11 us after it. A slew boost adds up to a few uA to the tail while the error is large in either direction, reading only VFB and VREF, with thresholds set by ratios of the pair's currents (doc/notes/wake_and_slew.md, doc/notes/transitions_drawn.md). The datasheet is doc/datasheet.md; the review of the plan, with the run that covers each case, is doc/design_review.rst.
 
@@ -73,7 +79,9 @@ The table below is generated by `make table` (scripts/results_table.py) from sig
 | VSS | ground | 0 V | |
 | VOUT | output | 1.2 V, 0 to 5 mA | regulated output, 200 pF inside |
 | EN | input | 0 V or VIN | high enables; low puts every block at zero current and holds GATE at VIN |
-| VREF | input | 0.9 V | reference from outside, driving gates only |
+| VREF | input or internal net | 0.9 V | external mode: reference from outside, driving gates only; internal mode: carries the on-chip reference through the mode switch, an outside source left on it must be 10 kOhm or more |
+| REFSEL | input | 0 V or VIN | high selects the on-chip reference (internal mode); low puts it at zero current with its switch open (external mode); may change while EN is high |
+| TRIM[4:0] | input | 0 V or VIN, static | trim code of the on-chip reference: 10000 is the middle, about 3.2 mV a step on VREF over 0.85 to 0.95 V |
 
 ## Getting started
 
@@ -90,7 +98,8 @@ The other targets run longer characterization outside CI:
 
 ```
 make model      # the model against the transistor loop at tt, writing doc/plots/model_*.png
-make plots      # supply rejection, quiescent current against temperature, wake-up curves
+make trim       # the reference trim at three corners, ten samples each, writing doc/plots/vref_temperature.png and trim_codes.png
+make plots      # supply rejection, quiescent current against temperature, wake-up curves in both modes
 make crossings  # the corner crossings (doc/crossings.md)
 make mim-drawn  # the steps soon after EN with the ea's MIMs at their drawn values
 ```
@@ -112,6 +121,9 @@ signoff/pending lists what is unmet, with its best figure and the attempts recor
 | ea wiring budget | 1104 fF in all, eight small nodes over 25 fF (58.0 fF worst, bx; `make layout`) | 1.0 pF, 25 fF a node |
 | release_overshoot (stretch) | 131.6 mV (ff_hot) | 120 mV |
 | model_pm_aim (own aim of 2 deg) | 2.08 deg (ff_hot) | 5 deg row met |
+| trimmed_reference (internal mode, schematic reference) | 1.04 % in 1 of 30 samples (ss_cold, sample 10); the other 29 at 0.38 to 0.88 % | at most 1 % |
+| trimmed_reference and trimmed_output aims (stretch) | 1.04 % and 1.86 % | 0.5 % and 1 % |
+| output_noise_internal (stretch) | 127.7 uVrms (ff_hot) | 100 uVrms |
 | MIM coupling in Magic's extraction ('tool:' row) | 593 fF on the ea's plate pairs | |
 
 After a 20 us EN-low pulse at ss_cold the boosted tail brings the pass gate below its rest,
@@ -125,9 +137,12 @@ the rows of the step soon after EN with the ea's MIMs at their drawn values
 budget, and eight of its small nodes are over their 25 fF budget (doc/datasheet.md, Layout).
 `make crossings` and `make mismatch` run the transition rows at the corner crossings and with
 mismatch, outside CI (doc/crossings.md, doc/notes/transitions_drawn.md). Every row of the
-specification is built and met.
+specification is built and met. The on-chip reference misses trimmed_reference in one of 30
+mismatch samples after four recorded attempts (doc/notes/reference_design.md); the rows of the
+reference and of internal mode are in the results table above with the rest. The brown-out flag
+of the plan's revision 4 is not built yet.
 
-The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/bias_no_startup.patch leaves out the bias start-up device and must fail supply_start; tests/faults/divider_tap.patch moves the divider's tap one unit down and must fail both vout_typical and the model's own output-error row, model_vout_error; tests/faults/follower_missing_via.patch leaves out a via at the drain of the follower diode M20 and must fail the follower's LVS. The last run caught all four.
+The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/bias_no_startup.patch leaves out the bias start-up device and must fail supply_start; tests/faults/divider_tap.patch moves the divider's tap one unit down and must fail both vout_typical and the model's own output-error row, model_vout_error; tests/faults/follower_missing_via.patch leaves out a via at the drain of the follower diode M20 and must fail the follower's LVS; tests/faults/ref_no_startup.patch leaves out the reference's injector and preset gate and must fail supply_start_internal (with it, `signoff sim signoff/guest_rail.toml ramp --at refsel=1` read 77.8, 68.6 and 88.4 % at tt, ss_cold and ff_hot against 0.02, 0.93 and 0.49 % without it).
 
 The measurement code has deliberate bugs of its own. Each patch in tests/mutants/ changes one line of guest_rail/measure.py or guest_rail/post.py (the worst crossing taken as the first or the last, the gain margin read at -190 deg, noise added linearly, a bench figure read from the wrong edge, and so on). tests/test_mutants.py applies each patch to a copy of the package and fails unless tests/test_measure.py or tests/test_post.py then fails. These tests need ngspice but not the PDK. The post tests write their own raw files, and post.py reads each bench's edge times from the `.param` lines of its deck in benches/. On one core, tests/test_measure.py, tests/test_post.py and tests/test_mutants.py took 37 s together and caught 21 of 21 mutants.
 
@@ -143,7 +158,7 @@ ea, sac and follower are drawn by short Magic scripts in layout/ (`make layout`,
 
 | Path | Contents |
 |---|---|
-| xschem/ | the seven leaf cells (.sch and .sym); pass_array.sch and cout_bank.sch are generated by scripts/gen_pass_array.py and scripts/gen_cout_bank.py |
+| xschem/ | the ten leaf cells (.sch and .sym), the reference's three among them; pass_array.sch and cout_bank.sch are generated by scripts/gen_pass_array.py and scripts/gen_cout_bank.py |
 | spice/guest_rail.spice | hand-written top level |
 | benches/ | ngspice testbenches, one per bench of signoff/guest_rail.toml |
 | guest_rail/ | measurement module and bench figures, the model (model.py, rational.py, model_benches.py), the netlist reader (netlist.py) and the area estimate (Python) |
