@@ -5,8 +5,10 @@
 # and ff 105 C with high passives
 # (signoff/crossings/passives.toml). The loop runs at the sixteen loads of the margin rows with
 # nominal devices, the wake-up at zero load (the window's end) and 1 mA, and the EN toggle at
-# zero load with the four EN-low pulses of its rows. Prints each bench's figures;
-# doc/crossings.md records a run.
+# zero load with the four EN-low pulses of its rows. The reference's own benches run as well when
+# named: ref_start at -3 and +3 sigma of opamp offset, ref_loop and trim without mismatch (the trim
+# sets its own temperatures and supplies, so only the process and the passives of a crossing
+# bear on it). Prints each bench's figures; doc/crossings.md records a run.
 # Usage: scripts/crossings.sh [BENCH...]
 set -uo pipefail
 cd "$(dirname "$0")/.."
@@ -27,6 +29,9 @@ for bench in "${benches[@]}"; do
     [ "$bench" = loop ] && at+=(--samples 0 --at "iload=$loads")
     [ "$bench" = wake ] && at+=(--at "iload=0,1e-3")
     [ "$bench" = en_toggle ] && at+=(--at "iload=0" --at "tlow=$pulses")
+    [ "$bench" = ref_start ] && at+=(--at "offset=-2.80e-3,2.80e-3")
+    [ "$bench" = ref_loop ] && at+=(--samples 0)
+    [ "$bench" = trim ] && at+=(--samples 0)
     echo "== $bench at $corner ${at[*]:1}"
     if ! signoff sim "$config" "$bench" --corner "$corner" "${at[@]}" 2>&1 \
         | grep -E "^$bench |^row |error"; then
