@@ -37,7 +37,11 @@ unless the row is trimmed.
 
 ## Electrical characteristics
 
-All rows are from the same whole run, with the extracted core.
+All rows are from the same whole run, with the extracted core: the run at fb428a9, before the
+on-chip reference was added. The whole run at 65fad01, with the reference, met the same rows;
+its figures are in the README's results table, which names what moved (wake-up at ss_cold 2.51 us
+against 2.62 us, the excursion after a 20 us EN-low pulse 56.4 mV against 50.0 mV, and figures with
+mismatch from other draws, for example 62.9 deg of phase margin between the locked loads).
 
 | Parameter | Condition | tt (worst sample where sampled) | Worst over corners | Limit | Source |
 |---|---|---|---|---|---|
@@ -91,32 +95,38 @@ the precharge window. REFSEL low puts the reference at zero current and opens th
 an EN-low pulse leaves the switch closed, so the filter keeps VREF. Design failures and every
 attempt: doc/notes/reference_design.md; bench findings: doc/notes/reference_benches.md.
 
-All figures in this section are from the schematic reference with ea, sac and follower extracted
-(*sim*: `signoff sim signoff/guest_rail.toml BENCH` at tt, ss_cold and ff_hot, named in the
-Source column), not from a whole `signoff run`.
+All figures in this section are from the schematic reference with ea, sac and follower extracted.
+Those marked *run* come from the whole `signoff run signoff/guest_rail.toml` at 65fad01, the
+run of the README's results table; those marked *sim* from `signoff sim
+signoff/guest_rail.toml BENCH` at tt, ss_cold and ff_hot on the same circuit, naming the bench.
 
 | Parameter | Condition | tt | Worst over corners | Limit | Source |
 |---|---|---|---|---|---|
-| Quiescent current, internal mode | zero load, tt | 14.39 uA | | at most 16 uA (project's row) | sim, iq at refsel=1 |
-| Quiescent current, external mode | zero load, tt, the reference off | 11.98 uA | | at most 12 uA (stretch) | sim, iq |
-| Trimmed VREF error | trimmed once at 27 C and 1.8 V, then -40, 27, 105 C, 1.60, 1.80, 1.98 V, 0 and 5 mA, 10 mismatch samples | 0.88 % | 1.04 % (ss_cold, sample 10) | at most 1 % (aim 0.5 %) (project's row), missed in 1 of 30 | sim, trim |
-| Trimmed VOUT error | the same points and trim | 1.61 % | 1.86 % (ss_cold, sample 10) | at most 2 % (aim 1 %) (project's row) | sim, trim |
-| Untrimmed VREF spread | middle code, 27 C, 1.8 V, 10 samples | 0.20 to 3.23 % | 3.37 % (ss_cold) | reported | sim, trim |
+| Quiescent current, internal mode | zero load, tt | 14.39 uA | | at most 16 uA (project's row) | run, iq at refsel=1 |
+| Quiescent current, external mode | zero load, tt, the reference off | 11.98 uA | | at most 12 uA (stretch) | run, iq |
+| Trimmed VREF error | trimmed once at 27 C and 1.8 V, then -40, 27, 105 C, 1.60, 1.80, 1.98 V, 0 and 5 mA, 10 mismatch samples | 0.88 % | 1.04 % (ss_cold, sample 10) | at most 1 % (aim 0.5 %) (project's row), missed in 1 of 30 | run, trim |
+| Trimmed VOUT error | the same points and trim | 1.61 % | 1.86 % (ss_cold, sample 10) | at most 2 % (aim 1 %) (project's row) | run, trim |
+| Untrimmed VREF spread | middle code, 27 C, 1.8 V, 10 samples | 0.20 to 3.23 % | 3.37 % (ss_cold) | reported | run, trim |
 | Trimmed VREF error, nominal devices | as above without mismatch | 0.39 % | 0.51 % (ss_cold, ff_hot) | | sim, trim, --samples 0 |
 | Temperature coefficient, box method | (max - min) / (0.9 V x 145 C) of VREF at -40, 27 and 105 C, 1.8 V, nominal devices | 36.2 ppm/C | 38.2 ppm/C (ss_cold) | reported | sim, trim, --samples 0 |
-| Temperature coefficient, box method | the same, 10 mismatch samples | 38.0 to 65.8 ppm/C | 70.5 ppm/C (ss_cold) | reported | sim, trim |
-| Trim step | mean of codes 0 to 31, 10 samples | 3.09 to 3.25 mV | 3.08 to 3.26 mV | 0.4 % a step or finer | sim, trim |
-| Wake-up, internal mode | EN rising, 1 mA | 5.74 us | 8.89 us (ss_cold) | at most 10 us (project's row) | sim, wake at refsel=1 |
-| Wake-up, internal mode, zero load | EN rising | 5.74 us | 9.17 us (ss_cold) | at most 10 us | sim, wake at refsel=1 |
-| Wake-up overshoot, internal mode | 1 mA / zero load | 3.1 / 6.1 mV | 22.2 / 24.3 mV (ss_cold) | none | sim, wake at refsel=1 |
-| Return after EN low, internal mode | zero load, 1 us EN-low pulse | 4.85 us | 7.07 us (ss_cold) | at most 10 us (project's row) | sim, en_toggle at refsel=1 |
-| Start-up with VIN, internal mode | 50 us ramp, EN and REFSEL tied to VIN, 1.2 kOhm, middle code | 0.02 % | 0.93 % (ss_cold) | at most 5 % (project's row) | sim, ramp at refsel=1 |
-| Reference start | the reference alone on the same ramp, opamp offset forced to -3 and +3 sigma (2.80 mV) | 2.99 % (-3 sigma) | 2.99 % (tt) | at most 5 % (project's row) | sim, ref_start |
-| Reference loop phase margin | core opamp loop broken at the mirror gates, 10 samples | 61.6 deg | 58.1 deg (ss_cold) | at least 45 deg (project's row) | sim, ref_loop |
-| Mode change | VOUT excursion at 5 mA when REFSEL rises and falls, outside 0.9 V through 10 kOhm | 2.6 mV | 3.5 mV (ff_hot) | at most 60 mV (project's row) | sim, mode |
-| Supply rejection, internal mode | 100 kHz, 5 mA | 27.0 dB | 22.0 dB (ss_cold) | at least 20 dB (project's row) | sim, psrr at refsel=1 |
-| Output noise, internal mode | 100 Hz to 100 kHz, 5 mA, transistor .noise | 113.0 uVrms | 127.7 uVrms (ff_hot) | stretch 100 uVrms, missed | sim, noise |
+| Temperature coefficient, box method | the same, 10 mismatch samples | 38.0 to 65.8 ppm/C | 70.5 ppm/C (ss_cold) | reported | run, trim |
+| Trim step | mean of codes 0 to 31, 10 samples | 3.09 to 3.25 mV | 3.08 to 3.26 mV | 0.4 % a step or finer | run, trim |
+| Wake-up, internal mode | EN rising, 1 mA | 5.76 us | 8.93 us (ss_cold) | at most 10 us (project's row) | run, wake at refsel=1 |
+| Wake-up, internal mode, zero load | EN rising | 5.76 us | 9.24 us (ss_cold) | at most 10 us | sim, wake at refsel=1 |
+| Wake-up overshoot, internal mode | 1 mA / zero load | 1.3 / 3.8 mV | 22.5 / 25.0 mV (ss_cold) | none | sim, wake at refsel=1 |
+| Return after EN low, internal mode | zero load, 1 us EN-low pulse | 4.87 us | 7.13 us (ss_cold); at ff_hot VOUT stays within 2 % | at most 10 us (project's row) | run, en_toggle at refsel=1 |
+| Start-up with VIN, internal mode | 50 us ramp, EN and REFSEL tied to VIN, 1.2 kOhm, middle code | 0.10 % | 0.97 % (ss_cold) | at most 5 % (project's row) | run, ramp at refsel=1 |
+| Reference start | the reference alone on the same ramp, opamp offset forced to -3 and +3 sigma (2.80 mV) | 2.93 % (-3 sigma) | 2.97 % (ss_cold, +3 sigma) | at most 5 % (project's row) | run, ref_start |
+| Reference loop phase margin | core opamp loop broken at the mirror gates, 10 samples | 61.6 deg | 58.1 deg (ss_cold) | at least 45 deg (project's row) | run, ref_loop |
+| Mode change | VOUT excursion at 5 mA when REFSEL rises and falls, outside 0.9 V through 10 kOhm | 2.6 mV | 3.4 mV (ff_hot) | at most 60 mV (project's row) | run, mode |
+| Supply rejection, internal mode | 100 kHz, 5 mA | 27.0 dB | 24.5 dB (ss_cold) | at least 20 dB (project's row) | run, psrr at refsel=1 |
+| Output noise, internal mode | 100 Hz to 100 kHz, 5 mA, transistor .noise | 113.0 uVrms | 127.5 uVrms (ff_hot) | stretch 100 uVrms, missed | run, noise |
 | Opamp offset | unity gain, 30 samples, tt | sigma 0.934 mV | | reported | sim, ref_offset |
+
+The two *sim* trim rows without mismatch come from a run one change before 65fad01 (the
+precharge buffer's loads went from L=2 to L=8 after it, and the buffer is off at the reference's
+DC operating point). The temperature coefficients and steps with mismatch are read from the
+trim bench's printout in the whole run (command.log of each sample).
 
 The trim aims VREF at 0.9022 V at 27 C and 1.8 V (the code nearest to it), 0.25 % above 0.9 V,
 because the untrimmed curve bows down by about 0.5 % from 27 C to both -40 and 105 C; the aim
@@ -127,9 +137,9 @@ codes 16, 15 and 16 (tt, ss_cold, ff_hot).
 
 ![Trimmed VREF against temperature](plots/vref_temperature.png)
 
-VREF at 1.8 V and zero load after the trim, 10 mismatch samples at each corner (`make trim`,
-schematic reference; `signoff sim signoff/guest_rail.toml trim --samples 10` at tt, ss_cold and
-ff_hot). Dashed: 1 %.
+VREF at 1.8 V and zero load after the trim, 10 mismatch samples at each corner, schematic
+reference, drawn by scripts/plot_trim.py from the trim runs of the whole run at 65fad01 (`make
+trim` draws the same from its own run). Dashed: 1 %.
 
 ![Trim codes](plots/trim_codes.png)
 
