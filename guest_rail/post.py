@@ -163,52 +163,41 @@ def step_wake():
 
 # Loop gain by double injection
 
-def loop():
-    voltage = load("loop_v.raw")
-    current = load("loop_i.raw")
+def probe_margins(name, before, after):
+    """Margins of the loop broken by the probe between nodes before and after, from the voltage and
+    current injection runs NAME_v.raw and NAME_i.raw; gm_db is reported here."""
+    voltage = load(f"{name}_v.raw")
+    current = load(f"{name}_i.raw")
     freq = measure.sweep_axis(voltage, "frequency")
     if not np.allclose(freq, measure.sweep_axis(current, "frequency")):
         raise MeasureError("the two injection runs have different frequency points")
     gain = measure.loop_gain_from_probe(
-        measure.trace(voltage, "v(vfb_tap)"),
-        measure.trace(voltage, "v(vfb)"),
+        measure.trace(voltage, f"v({before})"),
+        measure.trace(voltage, f"v({after})"),
         measure.trace(current, "i(vprobe)"),
     )
     margins = measure.loop_margins(freq, gain)
     report("pm_deg", margins["pm_deg"])
     report("ugf_hz", margins["ugf_hz"])
     report("dc_gain_db", margins["dc_gain_db"])
-    report("crossings", margins["crossings"])
-    report("dc_phase_deg", margins["dc_phase_deg"])
     if margins["gm_db"] is None:
         print(f"note: the loop phase stays above -180 deg up to {freq[-1]:.3g} Hz, so gm_db is the attenuation there")
         report("gm_db", -20 * np.log10(abs(gain[-1])))
     else:
         report("gm_db", margins["gm_db"])
+    return margins
+
+
+def loop():
+    margins = probe_margins("loop", "vfb_tap", "vfb")
+    report("crossings", margins["crossings"])
+    report("dc_phase_deg", margins["dc_phase_deg"])
 
 
 # Reference core loop gain by double injection at PG
 
 def ref_loop():
-    voltage = load("ref_loop_v.raw")
-    current = load("ref_loop_i.raw")
-    freq = measure.sweep_axis(voltage, "frequency")
-    if not np.allclose(freq, measure.sweep_axis(current, "frequency")):
-        raise MeasureError("the two injection runs have different frequency points")
-    gain = measure.loop_gain_from_probe(
-        measure.trace(voltage, "v(pg_opamp)"),
-        measure.trace(voltage, "v(pg)"),
-        measure.trace(current, "i(vprobe)"),
-    )
-    margins = measure.loop_margins(freq, gain)
-    report("pm_deg", margins["pm_deg"])
-    report("ugf_hz", margins["ugf_hz"])
-    report("dc_gain_db", margins["dc_gain_db"])
-    if margins["gm_db"] is None:
-        print(f"note: the loop phase stays above -180 deg up to {freq[-1]:.3g} Hz, so gm_db is the attenuation there")
-        report("gm_db", -20 * np.log10(abs(gain[-1])))
-    else:
-        report("gm_db", margins["gm_db"])
+    probe_margins("ref_loop", "pg_opamp", "pg")
 
 
 # REFSEL raised and lowered again at 5 mA
