@@ -132,3 +132,26 @@ enable_pulse_recovery at three crossings (12.49 us worst), supply_fall_excursion
 (1.155 V) 10 us after EN at zero load, so the step_wake post refuses the step at 10 us as a run
 that did not start. It is the same slow zero-load wake as wake_zero_load, and the later steps
 from 15 us meet the undershoot_after_enable limit (179.8 mV at worst).
+
+## The on-chip reference at the crossings
+
+`scripts/crossings.sh ref_start ref_loop trim` ran once on the circuit of the CI run at 65fad01
+(schematic reference), and the wake bench in internal mode (`--at refsel=1 --at iload=0,1e-3`)
+ran at the same five crossings by hand with `signoff sim`, ea, sac and follower extracted. ref_loop
+and trim ran without mismatch. The trim bench sets its own temperatures (-40, 27 and 105 C) and
+supplies (1.60, 1.80 and 1.98 V), so only the process and the passives of a crossing bear on it:
+its runs at ss 105 C and at ff -40 C and ff 1.6 V repeat the ss and ff runs.
+
+| Crossing | reference_start, -3 / +3 sigma | reference_loop pm, ugf | trimmed VREF / VOUT error, code | wake internal 0 / 1 mA, overshoot |
+|---|---|---|---|---|
+| ss, 1.6 V, 105 C, RC high | 2.27 / 2.82 % | 66.1 deg, 142 kHz | 0.51 / 1.18 %, 15 | 7.48 / 7.44 us, 4.5 / 5.5 mV |
+| ff, 1.98 V, -40 C, RC low | 2.21 / 2.96 % | 63.6 deg, 202 kHz | 0.51 / 1.19 %, 16 | 5.36 / 5.30 us, 3.8 / 1.8 mV |
+| ff, 1.6 V, 105 C, RC low | 1.90 / 3.07 % | 67.5 deg, 157 kHz | as the line above | 4.34 / 4.37 us, 7.8 / 1.6 mV |
+| ss, 1.6 V, -40 C, RC low | 2.11 / 2.99 % | 63.8 deg, 215 kHz | 0.47 / 1.18 %, 15 | 6.53 / 6.21 us, 56.1 / 50.2 mV |
+| ff, 1.98 V, 105 C, RC high | 2.74 / 2.37 % | 66.1 deg, 135 kHz | 0.61 / 1.22 %, 16 | 7.12 / 7.15 us, 0.5 / 11.4 mV |
+
+Every row of the reference met at every crossing (reference_start 5 %, reference_loop 45 deg,
+trimmed_reference 1 % and trimmed_output 2 % without mismatch, wake_internal 10 us). One case is
+noted and not mended: at ss, -40 C with low passives, VOUT overshoots 56.1 mV at zero load and
+50.2 mV at 1 mA on the internal-mode wake-up, against 22.5 and 25.0 mV at ss_cold. No row limits
+the wake-up overshoot; its cause was not traced. The crossings with mismatch were not run.
