@@ -153,5 +153,5 @@ its runs at ss 105 C and at ff -40 C and ff 1.6 V repeat the ss and ff runs.
 Every row of the reference met at every crossing (reference_start 5 %, reference_loop 45 deg,
 trimmed_reference 1 % and trimmed_output 2 % without mismatch, wake_internal 10 us). One case is
 noted and not mended: at ss, -40 C with low passives, VOUT overshoots 56.1 mV at zero load and
-50.2 mV at 1 mA on the internal-mode wake-up, against 22.5 and 25.0 mV at ss_cold. No row limits
+50.2 mV at 1 mA on the internal-mode wake-up, against 25.0 and 22.5 mV at ss_cold. No row limits
 the wake-up overshoot; its cause was not traced. The crossings with mismatch were not run.
