@@ -470,7 +470,8 @@ The plan's fourth revision added a trimmed on-chip reference and a brown-out fla
 worked five cases by hand, F1 to F5. The reference covers F1, F2, F4 and F5; F3 belongs to the
 brown-out flag, which is not built yet. The figures marked *sim* come from ``signoff sim
 signoff/guest_rail.toml BENCH`` at tt, ss_cold and ff_hot on the schematic reference with ea, sac
-and follower extracted (doc/notes/reference_design.md); they are not from a whole run.
+and follower extracted (doc/notes/reference_design.md); *run* marks the whole ``signoff run
+signoff/guest_rail.toml`` of the CI run at 65fad01.
 
 .. list-table::
    :header-rows: 1
@@ -493,9 +494,9 @@ and follower extracted (doc/notes/reference_design.md); they are not from a whol
        window ends with VREF 0.6, -2.5 and 2.8 mV from vs (tt, ss_cold, ff_hot; scratch traces
        of the wake bench at 1 mA), within the plan's 0.5 %; with L=2 it was 6.7 mV (0.74 %) at
        ff_hot.
-     - Own rows, sim: wake_internal 5.74, 8.89, 4.30 us (tt, ss_cold, ff_hot; 10 us);
-       mode_change 2.6, 1.2, 3.5 mV (60 mV); enable_pulse_internal 4.85, 7.07 us and met at
-       ff_hot (10 us). Met.
+     - Own rows, run: wake_internal 5.76, 8.93, 4.31 us (tt, ss_cold, ff_hot; 10 us);
+       mode_change 2.6, 1.2, 3.4 mV (60 mV); enable_pulse_internal 4.87, 7.13 us, and at
+       ff_hot VOUT stays within 2 % (10 us). Met.
    * - F2
      - Below about half its current the core's PNPs do not conduct, and a start-up that
        releases on the core current leaves samples hung.
@@ -504,16 +505,17 @@ and follower extracted (doc/notes/reference_design.md); they are not from a whol
        releases only once Q1's emitter rises above a replica PNP at 20 nA. Four units left a
        mismatch sample at ss, -40 C and 1.6 V held by the preset with qa 0.66 V (trim bench,
        doc/notes/reference_design.md).
-     - Own rows, sim: supply_start_internal 0.02, 0.93, 0.49 % (5 %); reference_start with the
-       opamp offset forced to -3 and +3 sigma (2.80 mV) 2.99 % worst (5 %); the fault
-       ref_no_startup takes supply_start_internal to 68.6 to 88.4 %. Met and caught.
+     - Own rows, run: supply_start_internal 0.10, 0.97, 0.56 % (5 %); reference_start with the
+       opamp offset forced to -3 and +3 sigma (2.80 mV) 2.97 % worst (5 %). The fault
+       ref_no_startup takes supply_start_internal to 68.6 to 88.4 % (sim) and is caught in the
+       run. Met and caught.
    * - F4
      - Flicker noise of the reference's opamp at the ea's input size would give about
        200 uVrms at VOUT through a 1 kHz filter.
      - serious
      - Opamp pair W=12 L=12 (144 um2 a side), lvt loads W=2 L=20, mirror W=5 L=20, and a filter
        of 6 MOhm and 10.3 pF (about 2 kHz with the string).
-     - Own stretch row output_noise_internal, sim: 113.0, 106.5, 127.7 uVrms against 100 uVrms
+     - Own stretch row output_noise_internal, run: 113.0, 106.5, 127.5 uVrms against 100 uVrms
        (50.8 to 51.4 uVrms in external mode). Missed, on signoff/pending as a stretch miss.
    * - F5
      - External mode with the brown-out flag: 0.3 uA of bod on top of 11.95 uA passes the 12 uA
@@ -521,5 +523,5 @@ and follower extracted (doc/notes/reference_design.md); they are not from a whol
      - minor
      - With REFSEL low the reference draws no current. The brown-out flag is not built yet, so
        its share is still to be found.
-     - iq at tt, sim: 11.984 uA in external mode (12 uA stretch) and 14.39 uA in internal mode
+     - iq at tt, run: 11.984 uA in external mode (12 uA stretch) and 14.39 uA in internal mode
        (16 uA, own row iq_internal). Met without bod.

@@ -15,18 +15,19 @@ and fails when the core (qa below 0.4 V) or VOUT (outside 3 % of 1.2 V) shows th
 ## Results
 
 Every figure in this note comes from the schematic. The first table is the last design
-(doc/notes/reference_design.md), run with `signoff sim signoff/guest_rail.toml BENCH -j 3` at every
-corner and with the samples and offsets of each row.
+(doc/notes/reference_design.md) in the whole `signoff run signoff/guest_rail.toml` of the CI run at
+65fad01, at every corner and with the samples and offsets of each row.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| reference_start, error_pct at -3 / +3 sigma (2.80 mV) | at most 5 % | 2.99 / 2.12 | 2.15 / 2.93 | 2.49 / 2.61 |
+| reference_start, error_pct at -3 / +3 sigma (2.80 mV) | at most 5 % | 2.93 / 2.19 | 2.12 / 2.97 | 2.42 / 2.67 |
 | reference_loop, least pm_deg of 10 samples | at least 45 deg | 61.6 | 58.1 | 64.7 |
-| mode_change, excursion_mv | at most 60 mV | 2.6 | 1.2 | 3.5 |
-| output_noise_internal, noise_uvrms (stretch) | at most 100 uVrms | 113.0 | 106.5 | 127.7 |
+| mode_change, excursion_mv | at most 60 mV | 2.6 | 1.2 | 3.4 |
+| output_noise_internal, noise_uvrms (stretch) | at most 100 uVrms | 113.0 | 106.5 | 127.5 |
 
-In the same reference_loop runs the gain margin was at least 13.8 dB (ss_cold) and the
-unity-gain frequency 150 to 220 kHz. The noise bench read 50.8 to 51.4 uVrms in external mode.
+In `signoff sim` runs of reference_loop one change before (the buffer's loads at L=2, with the
+same least phase margins) the gain margin was at least 13.8 dB (ss_cold) and the unity-gain
+frequency 150 to 220 kHz. The noise bench read 50.8 to 51.4 uVrms in external mode.
 
 The first cut of the reference, before the changes of doc/notes/reference_design.md, read:
 
@@ -124,8 +125,8 @@ to VIN. The precharge window opens and closes during that time, so the precharge
 level.
 
 **Fix.** In this run, none. The long window timer and, later, the precharge delay timer of
-doc/notes/reference_design.md followed; supply_start_internal reads 0.02, 0.93 and 0.49 % on the
-last design. A trace of VREF on the ramp of the last design was not taken.
+doc/notes/reference_design.md followed; supply_start_internal reads 0.10, 0.97 and 0.56 % on the
+last design (whole run at 65fad01). A trace of VREF on the ramp of the last design was not taken.
 
 ## Bench traps
 

@@ -32,7 +32,8 @@ the text. The findings of the reference's own benches are in doc/notes/reference
 long before VIN has reached its range.
 
 **Fix.** A long window timer (MT4, CT2) that outlasts the 50 us ramp. supply_start_internal:
-0.02 %, 0.93 % and 0.49 % (tt, ss_cold, ff_hot) on the last design.
+0.10 %, 0.97 % and 0.56 % (tt, ss_cold, ff_hot) on the last design, in the whole run at
+65fad01.
 
 ## Opamp headroom on the ramp at -40 C
 
@@ -159,7 +160,9 @@ it into the filter and VREF at 1.18 V when the mode switch was already closed.
 **Fix.** A third timer (MT7 to MT9, CT3 20 x 20 um) starts with st and opens the precharge when
 it has run; it is cleared by EN or REFSEL low. The short timer grew to 24 x 24 um so that the
 mode switch closes after the precharge has started when REFSEL rises. Wake in internal mode: 5.74,
-8.89 and 4.30 us with 3.1, 22.2 and 3.0 mV of overshoot (tt, ss_cold, ff_hot, 1 mA).
+8.89 and 4.30 us with 3.1, 22.2 and 3.0 mV of overshoot (tt, ss_cold, ff_hot, 1 mA; signoff sim
+wake at refsel=1 before the buffer's loads went to L=8, and 5.76, 8.93 and 4.31 us in the whole
+run at 65fad01).
 
 ## Output noise in internal mode
 
