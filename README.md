@@ -118,7 +118,7 @@ make crossings  # the corner crossings (doc/crossings.md)
 make mim-drawn  # the steps soon after EN with the ea's MIMs at their drawn values
 ```
 
-`bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. With the on-chip reference and its rows, a fresh clone at 65fad01 with an empty HOME on an 8-core machine took 13 min 52 s of wall time (831 s of `make test`), exit status 0. Before the reference, CI took 10 min 25 s of wall time (625 s of `make test`, including the Python packages, the three layouts and the extraction that prints the ea's wiring per node); two later fresh clones of the same circuit, with document commits only between them, took 11 min 32 s and 13 min 28 s. pytest took 40 s of it, with the 21 deliberate bugs of the measurement code caught. The rows of guest_rail took 483 s and the three faults 43 s. Every regulator bench runs on the redrawn ea, with its 82 devices and 1.1 pF of extracted wiring outside its MIM plate pairs. ea, sac and follower ended SIGNOFF PASS and guest_rail SIGNOFF OPEN. `make crossings` runs the corner crossings and `make mismatch` the transition benches with mismatch, both outside CI (doc/crossings.md, doc/notes/transitions_drawn.md).
+`bash .ci/run` installs what is missing, runs `make test` and fails on SIGNOFF FAIL or ERROR. With the on-chip reference and its rows, a fresh clone at 65fad01 with an empty HOME on an 8-core machine took 13 min 52 s of wall time (831 s of `make test`), exit status 0, and a fresh clone at 1e2a570, with the crossings script, the shared loop reader of post.py and document commits since, 13 min 58 s (839 s). Before the reference, CI took 10 min 25 s of wall time (625 s of `make test`, including the Python packages, the three layouts and the extraction that prints the ea's wiring per node); two later fresh clones of the same circuit, with document commits only between them, took 11 min 32 s and 13 min 28 s. pytest took 40 s of it, with the 21 deliberate bugs of the measurement code caught. The rows of guest_rail took 483 s and the three faults 43 s. Every regulator bench runs on the redrawn ea, with its 82 devices and 1.1 pF of extracted wiring outside its MIM plate pairs. ea, sac and follower ended SIGNOFF PASS and guest_rail SIGNOFF OPEN. `make crossings` runs the corner crossings and `make mismatch` the transition benches with mismatch, both outside CI (doc/crossings.md, doc/notes/transitions_drawn.md).
 
 ## Model
 
