@@ -130,14 +130,14 @@ signoff/pending lists what is unmet, with its best figure and the attempts recor
 
 | Item | Figure on the extracted core | Limit |
 |---|---|---|
-| enable_pulse_recovery | 13.99 us (ss_cold, 20 us pulse); every other pulse and corner met, 9.91 us worst | at most 10 us |
+| enable_pulse_recovery | 13.81 us (ss_cold, 20 us pulse; 13.99 us in the run at fb428a9); every other pulse and corner met | at most 10 us |
 | supply_fall_excursion | 84.0 mV (ss_cold); 84.0 mV also with the ea as a schematic and 25 fF on each small node | at most 60 mV |
 | ea wiring budget | 1104 fF in all, eight small nodes over 25 fF (58.0 fF worst, bx; `make layout`) | 1.0 pF, 25 fF a node |
 | release_overshoot (stretch) | 131.6 mV (ff_hot) | 120 mV |
 | model_pm_aim (own aim of 2 deg) | 2.08 deg (ff_hot) | 5 deg row met |
 | trimmed_reference (internal mode, schematic reference) | 1.04 % in 1 of 30 samples (ss_cold, sample 10); the other 29 at 0.38 to 0.88 % | at most 1 % |
 | trimmed_reference and trimmed_output aims (stretch) | 1.04 % and 1.86 % | 0.5 % and 1 % |
-| output_noise_internal (stretch) | 127.7 uVrms (ff_hot) | 100 uVrms |
+| output_noise_internal (stretch) | 127.5 uVrms (ff_hot) | 100 uVrms |
 | MIM coupling in Magic's extraction ('tool:' row) | 593 fF on the ea's plate pairs | |
 
 After a 20 us EN-low pulse at ss_cold the boosted tail brings the pass gate below its rest,
