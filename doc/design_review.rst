@@ -468,7 +468,8 @@ Review of the on-chip reference (plan revision 4)
 
 The plan's fourth revision added a trimmed on-chip reference and a brown-out flag, and its review
 worked five cases by hand, F1 to F5. The reference covers F1, F2, F4 and F5; F3 belongs to the
-brown-out flag, which is not built yet. The figures marked *sim* come from ``signoff sim
+brown-out flag, which is not built yet. Case F6 came later, from the sleep-to-load sequence run in
+internal mode. The figures marked *sim* come from ``signoff sim
 signoff/guest_rail.toml BENCH`` at tt, ss_cold and ff_hot on the schematic reference with ea, sac
 and follower extracted (doc/notes/reference_design.md); *run* marks the whole ``signoff run
 signoff/guest_rail.toml`` of the CI run at 65fad01.
@@ -525,3 +526,9 @@ signoff/guest_rail.toml`` of the CI run at 65fad01.
        its share is still to be found.
      - iq at tt, run: 11.984 uA in external mode (12 uA stretch) and 14.39 uA in internal mode
        (16 uA, own row iq_internal). Met without bod.
+   * - F6
+     - Internal mode, full-load step 30 us after EN, ss_cold: VOUT rises after the wake-up
+       window and the droop detector recovers late, undershoot over 250 mV.
+     - serious
+     - None. The datasheet gives no internal-mode delay.
+     - None (step_wake runs external mode).

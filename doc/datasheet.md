@@ -21,7 +21,7 @@ whole run, fed by the blocks' own benches at each corner.
 |---|---|
 | VIN | input, 1.60 to 1.98 V; supplies every block |
 | VSS | ground |
-| VOUT | regulated 1.2 V output, 0 to 5 mA; 200 pF inside, no outside capacitor needed |
+| VOUT | regulated 1.2 V output, 0 to 5 mA; 200 pF inside, no outside capacitor needed. Every figure is for no capacitance outside the IP; capacitance that your domain adds on VOUT lowers the phase margin, and 1 nF fails the 45 deg row |
 | EN | enable, CMOS level referred to VIN; low puts every block at zero current and holds the pass gate at VIN |
 | VREF | external mode (REFSEL low): 0.9 V reference from outside, driving MOS gates only. Internal mode (REFSEL high): carries the on-chip reference through the mode switch; an outside source left on it must be 10 kOhm or more (mode bench) |
 | REFSEL | mode select, CMOS level referred to VIN; high selects the on-chip reference, low puts it at zero current and opens its switch. May change while EN is high |
@@ -460,9 +460,9 @@ redrawn ea).
 
 The wake-up time in the electrical characteristics is given at 1 mA. At zero load VOUT needs
 1.43 us at tt, 3.14 us at ss_cold and 0.64 us at ff_hot to come within 2 % of its settled value
-(run, wake). A 0 to 5 mA step with a 1 us edge from zero load, at a given delay after EN rises
-from the settled off state, undershoots as below (run, step_wake, the undershoot_after_enable
-row, extracted core).
+(whole run at fb428a9, wake). A 0 to 5 mA step with a 1 us edge from zero load, at a given delay
+after EN rises from the settled off state, undershoots as below in external mode (whole run at
+fb428a9, step_wake, the undershoot_after_enable row, extracted core).
 
 | Step after EN | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -475,7 +475,10 @@ row, extracted core).
 Every delay from 10 us on stays within the 250 mV of the load-step row, so the domain may take
 its full load 10 us after EN rises at the three corners and at the five crossings, where the
 worst is 205.0 mV (ss, 105 C) and VOUT at zero load is within 2 % of its final value 2.04 us
-after EN at the latest (doc/crossings.md). Earlier steps were not simulated.
+after EN at the latest (doc/crossings.md). Earlier steps were not simulated. These delays hold in
+external mode. In internal mode VOUT rises only once the reference is up, after the wake-up
+window has closed, and a full-load step 30 us after EN fails the 250 mV of the load-step row at
+ss_cold, so no delay is given for internal mode.
 
 ## Layout
 
