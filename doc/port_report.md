@@ -4,7 +4,7 @@ Guest-rail carries the load-sensing self-compensated regulator of *A low quiesce
 
 ## Comparison
 
-Section, figure and table numbers in the second column refer to the paper above. Every measured Guest-rail figure comes from ngspice. Unless the Run column says otherwise, it comes from the last whole sign-off run (`signoff run signoff/guest_rail.toml`, the CI run at 65fad01), whose rows are the README's results table. Where the Run column names the datasheet, the figure is the datasheet's and the datasheet names its run, most often the whole run at fb428a9, before the on-chip reference was added. In these runs ea, sac and follower are simulated from their extracted layouts (capacitance only), and bias, pass_array, fb_divider and cout_bank from their schematics with estimated wire loads, which the table calls the extracted core. The on-chip reference is simulated from its schematic. Every figure is in external mode, with 0.9 V from outside on VREF as the specification has it, unless it says internal mode. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C) and ff_hot (1.98 V, 105 C). The design notes cited by title are in doc/notes/.
+Section, figure and table numbers in the second column refer to the paper above. Every measured Guest-rail figure comes from ngspice. Unless the Run column says otherwise, it comes from the last whole sign-off run (`signoff run signoff/guest_rail.toml`, the CI run at 65fad01), whose rows are the README's results table. Where the Run column names the datasheet, the figure is the datasheet's, with the run or section that the datasheet gives for it. The whole run at fb428a9 is the one before the on-chip reference was added. In these runs ea, sac and follower are simulated from their extracted layouts (capacitance only), and bias, pass_array, fb_divider and cout_bank from their schematics with estimated wire loads, which the table calls the extracted core. The on-chip reference is simulated from its schematic. Every figure is in external mode, with 0.9 V from outside on VREF as the specification has it, unless it says internal mode. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C) and ff_hot (1.98 V, 105 C). The design notes cited by title are in doc/notes/.
 
 | Item | Source design (0.13 um) | Guest-rail (SKY130) | Run and netlist | Cause of the difference |
 |---|---|---|---|---|
