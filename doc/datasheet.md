@@ -21,7 +21,7 @@ whole run, fed by the blocks' own benches at each corner.
 |---|---|
 | VIN | input, 1.60 to 1.98 V; supplies every block |
 | VSS | ground |
-| VOUT | regulated 1.2 V output, 0 to 5 mA; 200 pF inside, no outside capacitor needed. Every figure is for no capacitance outside the IP; capacitance that your domain adds on VOUT lowers the phase margin, and 1 nF fails the 45 deg row |
+| VOUT | regulated 1.2 V output, 0 to 5 mA; 200 pF inside, no outside capacitor needed. Every figure is for no capacitance outside the IP; capacitance that your domain adds on VOUT lowers the phase margin, and 1 nF fails the 45 deg row (scratch loop runs with 1 nF on VOUT at the three corners, extracted core, outside the sign-off configuration) |
 | EN | enable, CMOS level referred to VIN; low puts every block at zero current and holds the pass gate at VIN |
 | VREF | external mode (REFSEL low): 0.9 V reference from outside, driving MOS gates only. Internal mode (REFSEL high): carries the on-chip reference through the mode switch; an outside source left on it must be 10 kOhm or more (mode bench) |
 | REFSEL | mode select, CMOS level referred to VIN; high selects the on-chip reference, low puts it at zero current and opens its switch. May change while EN is high |
@@ -478,7 +478,8 @@ worst is 205.0 mV (ss, 105 C) and VOUT at zero load is within 2 % of its final v
 after EN at the latest (doc/crossings.md). Earlier steps were not simulated. These delays hold in
 external mode. In internal mode VOUT rises only once the reference is up, after the wake-up
 window has closed, and a full-load step 30 us after EN fails the 250 mV of the load-step row at
-ss_cold, so no delay is given for internal mode.
+ss_cold (scratch runs of the step_wake deck with REFSEL high, extracted core, outside the
+sign-off configuration), so no delay is given for internal mode.
 
 ## Layout
 
